@@ -1,0 +1,31 @@
+# Charge readout channel
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test pytest signoff pending review clean
+
+# pulse bench at the typical corner: gain and peaking time
+sim:
+	$(SIGNOFF) sim signoff/channel.toml pulse --corner tt
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff:
+	@status=0; for config in $(RUN_CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,19 @@
+* loop: baseline holder loop gain and phase margin, broken at the error amplifier input
+.include circuits/channel.spice
+.include benches/fixture.inc
+
+Vdd vdd 0 dc {vdd}
+Xdut in out sense vbl vdd 0 channel_core
+Vinject sense out dc 0 ac 1
+
+.control
+save v(out) v(sense)
+op
+ac dec 20 0.1 10meg
+let out_real = real(v(out))
+let out_imag = imag(v(out))
+let sense_real = real(v(sense))
+let sense_imag = imag(v(sense))
+wrdata loop.txt out_real out_imag sense_real sense_imag
+.endc
+.end

@@ -1,0 +1,16 @@
+* startup: baseline settling after a 10 us supply ramp
+.include circuits/channel.spice
+.include benches/fixture.inc
+
+* The operating point takes the dc value, the transient starts from zero and ramps.
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+Xdut in out vbl vdd 0 channel
+
+.control
+save v(out)
+op
+echo "out_op = $&v(out)"
+tran 0.5u 3m 0 0.5u uic
+wrdata startup.txt v(out)
+.endc
+.end

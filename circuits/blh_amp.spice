@@ -1,0 +1,32 @@
+* baseline holder error amplifier
+.subckt blh_amp out vbl ve vdd vss ibamp
+
+* tail and cascode bias
+XMbias ibamp ibamp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; takes 1 uA
+XMtail tail ibamp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA, keeps 130 mV of Vsd at ss_cold
+XMcb vcas ibamp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.25 uA for the cascode gate
+XMvc vcas vcas vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; narrow and long, about 0.15 V above the cascodes' Vgs
+
+* input pair, common centroid as A B B A
+* out on the diode side, so ve rises with out
+XM1a d1 out tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 2 x 24 um2 a side against offset, weak inversion for gm
+XM2a ve vbl tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM2b ve vbl tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM1b d1 out tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* cascoded mirror load
+* The lv NMOS loses output resistance to its pocket implant even when long, so the load is cascoded for gain.
+XM5 d1 vcas x1 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; cascode, weak inversion
+XM6 ve vcas x2 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM3 x1 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long, small gm against the pair's
+XM4 x2 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* wiring
+XWtail tail vss cparasitic c=4f
+XWd1 d1 vss cparasitic c=3f
+XWve ve vss cparasitic c=3f
+XWvcas vcas vss cparasitic c=3f
+XWx1 x1 vss cparasitic c=2f
+XWx2 x2 vss cparasitic c=2f
+XWib ibamp vss cparasitic c=2f
+.ends blh_amp

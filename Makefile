@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending review clean
+.PHONY: sim test pytest signoff pending quiet-train clean
 
 # pulse bench at the typical corner: gain and peaking time
 sim:
@@ -22,6 +22,10 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# the train with no charge at ss_cold: the holder's own drift over the run
+quiet-train:
+	$(SIGNOFF) sim signoff/channel.toml train --corner ss_cold --at qin=0
 
 pending:
 	@echo "== signoff/pending"

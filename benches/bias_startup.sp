@@ -17,6 +17,8 @@ Cvgref vgref 0 100f
 Xbias vdd vss ib_csa ib_shp ib_amp ib_buf vgref bias
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 
 * Settled reference from the operating point at full supply
 op

@@ -25,6 +25,8 @@ XRt rt 0 0 rppd w=2u l=1.5u b=0
 .option method=gear reltol=1e-4
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 op
 let vin = v(in)
 let vout = v(out)

@@ -9,6 +9,8 @@ Xdut in out vbl vdd 0 channel
 Ileak_step in 0 dc 0 pwl(0 0 20u 0 21u 9n)
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 op
 echo "out_op = $&v(out)"
 echo "ve_op = $&v(xdut.xcore.xblh.ve)"

@@ -7,6 +7,8 @@ Xdut in out sense vbl vdd 0 channel_core
 Vinject sense out dc 0 ac 1
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 save v(out) v(sense)
 op
 ac dec 20 0.1 10meg

@@ -6,6 +6,8 @@ Vdd vdd 0 dc {vdd}
 Xdut in out vbl vdd 0 channel
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 op
 echo "out_op = $&v(out)"
 echo "ve_op = $&v(xdut.xcore.xblh.ve)"

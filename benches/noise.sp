@@ -5,6 +5,9 @@
 Vdd vdd 0 dc {vdd}
 Xdut in out vbl vdd 0 channel
 
+* the charge in fC, for the measurement
+Vcharge charge_fc 0 dc {qin * 1e15}
+
 Iq in 0 dc 0 ac 1 pulse(0 {qin/10n} 2u 5n 5n 5n)
 
 * shot noise of the leakage, 2 q I, from a resistor's thermal noise through a transconductor
@@ -16,11 +19,13 @@ Gshot in 0 shot 0 {gshot}
 
 * noise runs first, because a save list starves .noise of its vectors
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 noise v(out) Iq dec 40 100 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
-save v(out)
+save v(out) v(charge_fc)
 tran 1n 4u
-wrdata noise_pulse.txt v(out)
+wrdata noise_pulse.txt v(out) v(charge_fc)
 .endc
 .end

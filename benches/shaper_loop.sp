@@ -25,6 +25,8 @@ Iprobe2 0 return2 dc 0 ac 0
 .option method=gear reltol=1e-4
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 op
 
 * stage 1

@@ -7,6 +7,8 @@ Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Xdut in out vbl vdd 0 channel
 
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 save v(out)
 op
 echo "out_op = $&v(out)"

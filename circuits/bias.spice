@@ -57,13 +57,18 @@ XMCBUF ib_buf vc na_buf vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.6
 * cascode, same units as the sink below
 
 * CSA input replica
-* replica size follows one finger of the CSA input device (128u/0.35u, 32 fingers)
-XMREP vgref vgref vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* replica current follows the CSA input current per finger (120 uA / 32 = 3.75 uA)
-XMRSK na_rep nb vss vss sg13_lv_nmos w=15u l=2u ng=5 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-* 3u fingers against the 2u fingers of XMN1, 1.5 x 2.5 uA
-XMCRSK vgref vc na_rep vss sg13_lv_nmos w=15u l=1u ng=5 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+* replica size follows four fingers of the CSA input device (512u/0.35u, 128 fingers)
+XMREP vgref vgref vdd vdd sg13_lv_pmos w=16u l=0.35u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* Four fingers halve the replica's noise on vgref. The sink runs about 15 % under the input's
+* 1.57 uA per finger because the input sits at 0.78 V of Vds, so vgref lands on the input level.
+XMRSK na_rep nbr vss vss sg13_lv_nmos w=17.2u l=2u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u
+* 2.15u fingers against the 2u fingers of XMN1, about 4.9 uA
+XMCRSK vgref vc na_rep vss sg13_lv_nmos w=17.2u l=1u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u
 * cascode, same units as the sink below
+XRFR nb nbr vss rppd w=0.5u l=1923u b=0
+* 1 MOhm, 10 us with XCFR, keeps the core noise off vgref
+XCFR nbr vss cap_cmim w=81.6u l=81.6u
+* 10 pF
 
 * Wire loads
 XW_nb nb vss cparasitic c=10f
@@ -81,6 +86,7 @@ XW_na_shp na_shp vss cparasitic c=2f
 XW_na_amp na_amp vss cparasitic c=1f
 XW_na_buf na_buf vss cparasitic c=1f
 XW_na_rep na_rep vss cparasitic c=1f
+XW_nbr nbr vss cparasitic c=5f
 XW_csa ib_csa vss cparasitic c=10f
 XW_shp ib_shp vss cparasitic c=10f
 XW_amp ib_amp vss cparasitic c=10f

@@ -4,23 +4,23 @@
 
 * bias current in, local PMOS mirror (2.5 uA per 16u/4u finger)
 XMpb ibias ibias vdd vdd sg13_lv_pmos w=64u l=4u ng=4 as=21.76p ad=21.76p ps=128.68u pd=128.68u  ; 4 fingers take 10 uA
-XMpl amp ibias vdd vdd sg13_lv_pmos w=96u l=4u ng=6 as=32.64p ad=32.64p ps=192.68u pd=192.68u  ; 6 fingers, 15 uA output branch
-XMpr vbn ibias vdd vdd sg13_lv_pmos w=48u l=4u ng=3 as=16.32p ad=16.32p ps=96.68u pd=96.68u  ; 3 fingers, 7.5 uA NMOS reference
-XMpn vcn ibias vdd vdd sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 1 finger, 2.5 uA cascode bias
+XMpl amp ibf vdd vdd sg13_lv_pmos w=96u l=4u ng=6 as=32.64p ad=32.64p ps=192.68u pd=192.68u  ; 6 fingers, 15 uA output branch
+XMpr vbn ibf vdd vdd sg13_lv_pmos w=48u l=4u ng=3 as=16.32p ad=16.32p ps=96.68u pd=96.68u  ; 3 fingers, 7.5 uA NMOS reference
+XMpn vcnd ibf vdd vdd sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 1 finger, 2.5 uA cascode bias
+XRfp ibias ibf vss rppd w=0.5u l=961.5u b=0  ; 500 kOhm, 10 us with XCfp
+XCfp ibf vdd cap_cmim w=115.5u l=115.5u  ; 20 pF, a large C keeps the resistor's own noise low
 
 * NMOS reference and filtered sink gate
 XMnr vbn vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one finger of the fold sink
-* Back-to-back diodes of near-zero bias form a GOhm filter, so the reference's noise is
-* cut far below the shaping band before the 18x mirror. Each diode conducts hard while the
-* gate line is more than about 0.2 V off, so the line still charges quickly at power-up.
-XMrfa vbn vbn vbnf vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; pulls vbnf up
-XMrfb vbnf vbnf vbn vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; pulls vbnf down
-XCf1 vbnf vss cap_cmim w=36u l=36u  ; 2 pF filter cap
-XMnm vrst vbn vss vss sg13_lv_nmos w=0.2u l=10u as=0.07p ad=0.07p ps=1.08u pd=1.08u  ; about 0.35 uA for the reset replica
+* Every mirror gate line is filtered near 16 to 32 kHz. Keep these time constants at or
+* below about 20 us, because a slower line drags the baseline holder at power-up.
+XRfn vbn vbnf vss rppd w=0.5u l=961.5u b=0  ; 500 kOhm, 10 us with XCf1
+XCf1 vbnf vss cap_cmim w=115.5u l=115.5u  ; 20 pF, the 29x mirror needs the quietest gate
+XMnm vrst vbn vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 80 nA, gives Mf near 75 mV of Vds at 1 nA
 
 * input device and fold
-XM1 fold in vdd vdd sg13_lv_pmos w=128u l=0.35u ng=32 as=43.52p ad=43.52p ps=256.68u pd=256.68u  ; gm over 2 mS at 120 uA
-XM2 fold vbnf vss vss sg13_lv_nmos w=36u l=4u ng=18 as=12.24p ad=12.24p ps=72.68u pd=72.68u  ; 18 fingers, 135 uA, long for low gm
+XM1 fold in vdd vdd sg13_lv_pmos w=512u l=0.35u ng=128 as=174.1p ad=174.1p ps=1025u pd=1025u  ; 4u fingers in weak inversion, about 4.5 mS at 200 uA, gate near 1.7 pF
+XM2 fold vbnf vss vss sg13_lv_nmos w=58u l=4u ng=29 as=19.72p ad=19.72p ps=116.7u pd=116.7u  ; 29 fingers, 217 uA, long for low gm
 XM3 amp vcn fold vss sg13_lv_nmos w=12u l=0.35u ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; NMOS cascode, 15 uA
 
 * The output resistor isolates the cascode node from the pole-zero load and adds a zero near 500 MHz.
@@ -28,8 +28,10 @@ XM3 amp vcn fold vss sg13_lv_nmos w=12u l=0.35u ng=6 as=4.08p ad=4.08p ps=24.68u
 XRo amp out vss rppd w=2u l=1.5u b=0  ; about 230 ohm
 
 * cascode gate bias
-XMc1 vcn vcn xcn vss sg13_lv_nmos w=2u l=0.35u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; M3 density, cancels its Vgs
+XMc1 vcnd vcnd xcn vss sg13_lv_nmos w=2u l=0.35u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; M3 density, cancels its Vgs
 XMc2 xcn xcn vss vss sg13_lv_nmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; sets the fold level near 0.4 V
+XRfc vcnd vcn vss rppd w=0.5u l=961.5u b=0  ; 500 kOhm, 5 us with XCfc
+XCfc vcn vss cap_cmim w=81.6u l=81.6u  ; 10 pF, the wide fold node couples the cascode gate into the output
 
 * reset gate line
 * The replica of the input device runs at low density, so its node sits a fixed step above the input level.
@@ -71,6 +73,8 @@ XW_fold fold vss cparasitic c=5f
 XW_ibias ibias vss cparasitic c=5f
 XW_vbn vbn vss cparasitic c=5f
 XW_vbnf vbnf vss cparasitic c=5f
+XW_ibf ibf vss cparasitic c=5f
+XW_vcnd vcnd vss cparasitic c=3f
 XW_vcn vcn vss cparasitic c=3f
 XW_xcn xcn vss cparasitic c=2f
 XW_rref rref vss cparasitic c=2f

@@ -10,46 +10,47 @@ XMpc nbias ibias vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd
 XMnb nbias nbias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; five 0.5 uA units, weak inversion for low Vdsat
 
 * stage 1, CR
-* Every time constant is 163 ns, not 175 ns, because the finite loop gain of the two
-* stages adds about 30 ns to the peaking time.
-XMt1 tail1 nbias vss vss sg13_lv_nmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.7u pd=32.7u ; 8 units, 4 uA tail
-XMa1 mirror1 vg tail1 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; pair in weak inversion, gm near 2I/(n Ut)
-XMb1 first1 vgref tail1 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to the left half
-XMc1 mirror1 mirror1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load
-XMd1 first1 mirror1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to the diode
-XMe1 v1 first1 vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.7u pd=24.7u ; 3x the load for zero systematic offset
-XMf1 v1 nbias vss vss sg13_lv_nmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.7u pd=48.7u ; 12 units, 6 uA
+* Stage 1 is set to 164 ns and stage 2 to 156 ns, not 175 ns, because the finite loop
+* gain of the two stages adds to the peaking time.
+XMt1 tail1 nbias vss vss sg13_lv_nmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.7u pd=48.7u ; 12 units, 6 uA tail
+XMa1 mirror1 vg tail1 vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; pair in weak inversion, gm near 2I/(n Ut)
+XMb1 first1 vgref tail1 vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; matched to the left half
+XMc1 mirror1 mirror1 vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; mirror load, 2u long for low gm and flicker
+XMd1 first1 mirror1 vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; matched to the diode
+XMe1 v1 first1 vdd vdd sg13_lv_pmos w=24u l=2u ng=8 as=8.16p ad=8.16p ps=48.7u pd=48.7u ; 4x the load for zero systematic offset
+XMf1 v1 nbias vss vss sg13_lv_nmos w=48u l=2u ng=24 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 24 units, 12 uA, sinks the Rin current at full swing
 XRz1 first1 comp1 vss rppd w=0.5u l=98.0u b=0 ; nulling resistor, zero into the left half plane
-XCc1 comp1 v1 cap_cmim w=10.00u l=10.00u ; Miller capacitor
-XR1_1 feedback1 rfb1 vss rppd w=0.5u l=127.8u b=0 ; R1 = 326k in five segments, 163 ns with Cs1
-XR1_2 rfb1 rfb2 vss rppd w=0.5u l=127.8u b=0 ; same
-XR1_3 rfb2 rfb3 vss rppd w=0.5u l=127.8u b=0 ; same
-XR1_4 rfb3 rfb4 vss rppd w=0.5u l=127.8u b=0 ; same
-XR1_5 rfb4 vg vss rppd w=0.5u l=127.8u b=0 ; same
-XCs1 vg feedback1 cap_cmim w=18.26u l=18.26u ; Cs1, sets 200 mV per 100 fC
+XCc1 comp1 v1 cap_cmim w=12.25u l=12.25u ; Miller capacitor, scaled with the pair gm
+XR1_1 feedback1 rfb1 vss rppd w=0.5u l=159.7u b=0 ; R1 = 411k in five segments, 164 ns with Cs1
+XR1_2 rfb1 rfb2 vss rppd w=0.5u l=159.7u b=0 ; same
+XR1_3 rfb2 rfb3 vss rppd w=0.5u l=159.7u b=0 ; same
+XR1_4 rfb3 rfb4 vss rppd w=0.5u l=159.7u b=0 ; same
+XR1_5 rfb4 vg vss rppd w=0.5u l=159.7u b=0 ; same
+XCs1 vg feedback1 cap_cmim w=16.33u l=16.33u ; Cs1 = 0.4 pF, 250 mV per 100 fC
 
 * stage 2, RC^2
-XRp_1 v1 lowpass vss rppd w=0.5u l=185.5u b=0 ; Rp, half of Rin
-XRa_1 lowpass sum2 vss rppd w=0.5u l=185.5u b=0 ; Ra, other half of Rin
-XCp lowpass vss cap_cmim w=47.93u l=47.93u ; 163 ns with Rp || Ra
-XRb_1 feedback2 rb1 vss rppd w=0.5u l=343.1u b=0 ; Rb = 3.7 Rin
-XRb_2 rb1 rb2 vss rppd w=0.5u l=343.1u b=0 ; same
-XRb_3 rb2 rb3 vss rppd w=0.5u l=343.1u b=0 ; same
-XRb_4 rb3 sum2 vss rppd w=0.5u l=343.1u b=0 ; same
-XCb sum2 feedback2 cap_cmim w=12.46u l=12.46u ; 163 ns with Rb
-XMt2 tail2 nbias vss vss sg13_lv_nmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=24.7u pd=24.7u ; 6 units, 3 uA tail
-XMa2 mirror2 sum2 tail2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; pair in weak inversion, gm near 2I/(n Ut)
-XMb2 first2 vref2 tail2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to the left half
-XMc2 mirror2 mirror2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load
-XMd2 first2 mirror2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to the diode
-XMe2 out first2 vdd vdd sg13_lv_pmos w=21.33u l=1u ng=5 as=7.25p ad=7.25p ps=43.3u pd=43.3u ; 5.33x the load for zero systematic offset
+XRp_1 v1 lowpass vss rppd w=2u l=185.5u b=0 ; Rp, half of Rin, 2u wide for low thermal noise
+XRa_1 lowpass sum2 vss rppd w=2u l=185.5u b=0 ; Ra, other half of Rin
+XCp lowpass vss cap_cmim w=92.94u l=92.94u ; 156 ns with Rp || Ra
+XRb_1 feedback2 rb1 vss rppd w=2u l=298.3u b=0 ; Rb = 3.2 Rin
+XRb_2 rb1 rb2 vss rppd w=2u l=298.3u b=0 ; same
+XRb_3 rb2 rb3 vss rppd w=2u l=298.3u b=0 ; same
+XRb_4 rb3 sum2 vss rppd w=2u l=298.3u b=0 ; same
+XCb sum2 feedback2 cap_cmim w=25.91u l=25.91u ; 156 ns with Rb
+XMt2 tail2 nbias vss vss sg13_lv_nmos w=32u l=2u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u ; 16 units, 8 uA tail
+XMa2 mirror2 sum2 tail2 vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; pair in weak inversion, gm near 2I/(n Ut)
+XMb2 first2 vref2 tail2 vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; matched to the left half
+XMc2 mirror2 mirror2 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; mirror load, 2u long for low gm and flicker
+XMd2 first2 mirror2 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; matched to the diode
+XMe2 out first2 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=32.7u pd=32.7u ; 2x the load for zero systematic offset
 XMf2 out nbias vss vss sg13_lv_nmos w=32u l=2u ng=16 as=10.9p ad=10.9p ps=64.7u pd=64.7u ; 16 units, 8 uA
 XRz2 first2 comp2 vss rppd w=0.5u l=98.0u b=0 ; nulling resistor, zero into the left half plane
-XCc2 comp2 out cap_cmim w=11.55u l=11.55u ; Miller capacitor
+XCc2 comp2 out cap_cmim w=18.26u l=18.26u ; Miller capacitor, scaled with the pair gm
 
 * stage 2 reference
 * Series copies of Rin and Rb make the divider ratio track the gain, so out = vbl
-* when v1 = vgref. Four copies keep the draw on vgref and vbl near 0.2 uA at vgref = 0.93 V.
+* when v1 = vgref. The copies are a quarter of the signal width and four in series, so the
+* draw on vgref and vbl stays near 0.2 uA at vgref = 0.93 V.
 XRx1a vgref refmid1 vss rppd w=0.5u l=185.5u b=0 ; copy of Rp
 XRx1b refmid1 refin1 vss rppd w=0.5u l=185.5u b=0 ; copy of Ra
 XRx2a refin1 refmid2 vss rppd w=0.5u l=185.5u b=0 ; copy of Rp
@@ -58,23 +59,23 @@ XRx3a refin2 refmid3 vss rppd w=0.5u l=185.5u b=0 ; copy of Rp
 XRx3b refmid3 refin3 vss rppd w=0.5u l=185.5u b=0 ; copy of Ra
 XRx4a refin3 refmid4 vss rppd w=0.5u l=185.5u b=0 ; copy of Rp
 XRx4b refmid4 vref2 vss rppd w=0.5u l=185.5u b=0 ; copy of Ra
-XRy1_1 vbl refb1_1 vss rppd w=0.5u l=343.1u b=0 ; copy of Rb
-XRy1_2 refb1_1 refb1_2 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy1_3 refb1_2 refb1_3 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy1_4 refb1_3 refbl1 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy2_1 refbl1 refb2_1 vss rppd w=0.5u l=343.1u b=0 ; copy of Rb
-XRy2_2 refb2_1 refb2_2 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy2_3 refb2_2 refb2_3 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy2_4 refb2_3 refbl2 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy3_1 refbl2 refb3_1 vss rppd w=0.5u l=343.1u b=0 ; copy of Rb
-XRy3_2 refb3_1 refb3_2 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy3_3 refb3_2 refb3_3 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy3_4 refb3_3 refbl3 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy4_1 refbl3 refb4_1 vss rppd w=0.5u l=343.1u b=0 ; copy of Rb
-XRy4_2 refb4_1 refb4_2 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy4_3 refb4_2 refb4_3 vss rppd w=0.5u l=343.1u b=0 ; same
-XRy4_4 refb4_3 vref2 vss rppd w=0.5u l=343.1u b=0 ; same
-XCr vref2 vss cap_cmim w=36.51u l=36.51u ; filters the divider noise
+XRy1_1 vbl refb1_1 vss rppd w=0.5u l=298.3u b=0 ; copy of Rb
+XRy1_2 refb1_1 refb1_2 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy1_3 refb1_2 refb1_3 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy1_4 refb1_3 refbl1 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy2_1 refbl1 refb2_1 vss rppd w=0.5u l=298.3u b=0 ; copy of Rb
+XRy2_2 refb2_1 refb2_2 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy2_3 refb2_2 refb2_3 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy2_4 refb2_3 refbl2 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy3_1 refbl2 refb3_1 vss rppd w=0.5u l=298.3u b=0 ; copy of Rb
+XRy3_2 refb3_1 refb3_2 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy3_3 refb3_2 refb3_3 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy3_4 refb3_3 refbl3 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy4_1 refbl3 refb4_1 vss rppd w=0.5u l=298.3u b=0 ; copy of Rb
+XRy4_2 refb4_1 refb4_2 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy4_3 refb4_2 refb4_3 vss rppd w=0.5u l=298.3u b=0 ; same
+XRy4_4 refb4_3 vref2 vss rppd w=0.5u l=298.3u b=0 ; same
+XCr vref2 vss cap_cmim w=115.5u l=115.5u ; 20 pF against the kT/C noise of the divider, 12 us
 
 * wiring
 XW_vg vg vss cparasitic c=10f

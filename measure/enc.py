@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from measure.pulse import BASELINE_WINDOW, CHARGE_FC, CHARGE_START, peak
+from measure.pulse import BASELINE_WINDOW, CHARGE_START, charge, peak
 from measure.waves import MeasureError, emit, main_guard, read_table, run_dir, window_mean
 
 ELECTRON = 1.602176634e-19
@@ -30,10 +30,10 @@ def enc(rms_volts, volts_per_electron):
 
 def measure(noise_path, pulse_path):
     frequency, (density,) = read_table(noise_path, 1)
-    time, (out,) = read_table(pulse_path, 1)
+    time, (out, charge_fc) = read_table(pulse_path, 2)
     baseline = window_mean(time, out, *BASELINE_WINDOW)
     height, _ = peak(time, out, baseline, CHARGE_START)
-    per_electron = height / (CHARGE_FC * 1e-15 / ELECTRON)
+    per_electron = height / (charge(charge_fc) * 1e-15 / ELECTRON)
     rms = output_rms(frequency, density)
     return {"enc_e": enc(rms, per_electron), "noise_uv": rms * 1e6}
 

@@ -9,7 +9,6 @@ from measure.waves import MeasureError, emit, main_guard, read_table, run_dir, w
 # pulse timing of benches/pulse.sp
 CHARGE_START = 2e-6
 CHARGE_CENTRE = CHARGE_START + 7.5e-9
-CHARGE_FC = 10.0
 BASELINE_WINDOW = (1.5e-6, 1.95e-6)
 
 
@@ -51,13 +50,20 @@ def _crossing(time, trace, level, after):
     return float(time[i] + (level - trace[i]) * (time[i + 1] - time[i]) / (trace[i + 1] - trace[i]))
 
 
+def charge(trace):
+    """The deck's charge in fC, from its constant trace."""
+    if np.ptp(trace) > 1e-9 * max(1.0, abs(trace[0])) or trace[0] <= 0:
+        raise MeasureError(f"the charge trace is not a positive constant ({trace.min():g} to {trace.max():g} fC)")
+    return float(trace[0])
+
+
 def measure(path):
-    time, (out, csa) = read_table(path, 2)
+    time, (out, csa, charge_fc) = read_table(path, 3)
     baseline = window_mean(time, out, *BASELINE_WINDOW)
     height, when = peak(time, out, baseline, CHARGE_START)
     csa_baseline = window_mean(time, csa, *BASELINE_WINDOW)
     return {
-        "gain_mv_fc": height * 1e3 / CHARGE_FC,
+        "gain_mv_fc": height * 1e3 / charge(charge_fc),
         "peaking_ns": (when - CHARGE_CENTRE) * 1e9,
         "baseline_mv": baseline * 1e3,
         "csa_rise_ns": rise_time(time, csa, csa_baseline, CHARGE_START) * 1e9,

@@ -88,9 +88,61 @@ def emit(figures):
         print(f"{name} = {value:.6g}")
 
 
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+# a transient operating point must run at least this long to settle the holder
+OPTRAN_LEAST = 2e-3
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (3m, 1u, 2meg)."""
+    match = _NUMBER.match(text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+
+
+def optran_time(deck_path):
+    """Stop time of the deck's optran command, or None when it has none."""
+    if not os.path.isfile(deck_path):
+        raise MeasureError(f"{deck_path}: no such file")
+    with open(deck_path, errors="replace") as deck:
+        for line in deck:
+            words = line.split()
+            if words and words[0].lower() == "optran":
+                if len(words) < 6:
+                    raise MeasureError(f"{deck_path}: optran needs six values: {line.strip()}")
+                return spice_number(words[5])
+    return None
+
+
+def check_operating_point(log_path, deck_path):
+    """Refuse a run whose operating point is not the circuit's.
+
+    When gmin and source stepping fail, ngspice runs a pseudo-transient from zero and keeps
+    its end as the operating point. Its default of 10 us leaves the holder far from settled,
+    so a transient operating point counts only when the deck asked for one of at least
+    OPTRAN_LEAST and ngspice reports that it finished.
+    """
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
+    with open(log_path, errors="replace") as log:
+        text = log.read()
+    started = text.count("Transient op started")
+    if not started:
+        return
+    least = optran_time(deck_path)
+    if least is None or least < OPTRAN_LEAST:
+        raise MeasureError(f"{log_path}: the dc operating point failed and the transient one ran for {least if least else 'the default 10 us'}, less than {OPTRAN_LEAST:g} s")
+    if text.count("Transient op finished successfully") != started:
+        raise MeasureError(f"{log_path}: a transient operating point did not finish")
+
+
 def main_guard(function):
     """Run a measurement's main; a MeasureError prints its reason and exits 1."""
     try:
+        check_operating_point(os.path.join(run_dir(), "run.log"), os.path.join(run_dir(), "run.sp"))
         function()
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

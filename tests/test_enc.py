@@ -30,7 +30,7 @@ def test_enc_from_files(tmp_path):
     np.savetxt(tmp_path / "noise.txt", np.column_stack([frequency, density]))
     time = np.arange(0, 4e-6, 1e-9)
     out = 0.3 + cr_rc2(time, pulse.CHARGE_CENTRE, 200e-9, 0.2)
-    np.savetxt(tmp_path / "noise_pulse.txt", np.column_stack([time, out]))
+    np.savetxt(tmp_path / "noise_pulse.txt", np.column_stack([time, out, time, np.full_like(time, 10.0)]))
     figures = enc.measure(str(tmp_path / "noise.txt"), str(tmp_path / "noise_pulse.txt"))
     electrons = 10e-15 / enc.ELECTRON
     expected = 1e-7 * np.sqrt(1e8 - 100) / (0.2 / electrons)

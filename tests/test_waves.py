@@ -67,3 +67,36 @@ def test_window_outside_run_fails():
         window_mean(time, time, 0.5, 1.5)
     with pytest.raises(MeasureError, match="empty"):
         window_mean(time, time, 0.5, 0.5)
+
+
+def test_spice_numbers():
+    from measure.waves import spice_number
+    assert spice_number("3m") == pytest.approx(3e-3)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("1.5e-6") == pytest.approx(1.5e-6)
+    assert spice_number("10us") == pytest.approx(10e-6)
+    with pytest.raises(MeasureError):
+        spice_number("fast")
+
+
+DC_FAILED = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def test_operating_point_checks(tmp_path):
+    from measure.waves import check_operating_point
+    long_deck = write(tmp_path, "long.sp", "* deck\n.control\noptran 1 1 1 1u 3m 0\nop\n.endc\n")
+    short_deck = write(tmp_path, "short.sp", "* deck\n.control\noptran 1 1 1 1u 1m 0\nop\n.endc\n")
+    plain_deck = write(tmp_path, "plain.sp", "* deck\n.control\nop\n.endc\n")
+    converged = write(tmp_path, "good.log", "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")
+    fallback = write(tmp_path, "fallback.log", DC_FAILED)
+    unfinished = write(tmp_path, "unfinished.log", "Note: Transient op started\n")
+    check_operating_point(converged, plain_deck)
+    check_operating_point(fallback, long_deck)
+    with pytest.raises(MeasureError, match="less than"):
+        check_operating_point(fallback, short_deck)
+    with pytest.raises(MeasureError, match="default"):
+        check_operating_point(fallback, plain_deck)
+    with pytest.raises(MeasureError, match="did not finish"):
+        check_operating_point(unfinished, long_deck)
+    with pytest.raises(MeasureError, match="no such file"):
+        check_operating_point(str(tmp_path / "none.log"), long_deck)

@@ -1,0 +1,34 @@
+* oppoint: holder and shaper levels at the operating point
+.include circuits/channel.spice
+.include benches/fixture.inc
+
+Vdd vdd 0 dc {vdd}
+Xdut in out vbl vdd 0 channel
+
+* R1 current from the first of its five segments, as power over voltage
+.control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
+op
+let r1_v = @n.xdut.xcore.xshaper.xr1_1.nr1[v]
+let i_r1_na = 1e9 * @n.xdut.xcore.xshaper.xr1_1.nr1[power] / r1_v
+let rs_v = @n.xdut.xcore.xblh.xbuffer.xrs.nr1[v]
+let i_mo_na = 1e9 * @n.xdut.xcore.xblh.xbuffer.xrs.nr1[power] / rs_v
+let out_v = v(out)
+let ve_v = v(xdut.xcore.xblh.ve)
+let vl_v = v(xdut.xcore.xblh.xbuffer.vl)
+let vf_v = v(xdut.xcore.xblh.xbuffer.vf)
+let vg_v = v(xdut.xcore.vg)
+let vgref_v = v(xdut.xcore.vgref)
+let v1_v = v(xdut.xcore.v1)
+echo "i_r1_na = $&i_r1_na"
+echo "i_mo_na = $&i_mo_na"
+echo "out_v = $&out_v"
+echo "ve_v = $&ve_v"
+echo "vl_v = $&vl_v"
+echo "vf_v = $&vf_v"
+echo "vg_v = $&vg_v"
+echo "vgref_v = $&vgref_v"
+echo "v1_v = $&v1_v"
+.endc
+.end

@@ -21,14 +21,14 @@ XMnm vrst vbn vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd
 * input device and fold
 XM1 fold in vdd vdd sg13_lv_pmos w=512u l=0.35u ng=128 as=174.1p ad=174.1p ps=1025u pd=1025u  ; 4u fingers in weak inversion, about 4.5 mS at 200 uA, gate near 1.7 pF
 XM2 fold vbnf vss vss sg13_lv_nmos w=58u l=4u ng=29 as=19.72p ad=19.72p ps=116.7u pd=116.7u  ; 29 fingers, 217 uA, long for low gm
-XM3 amp vcn fold vss sg13_lv_nmos w=12u l=0.35u ng=6 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; NMOS cascode, 15 uA
+XM3 amp vcn fold vss sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; NMOS cascode, 15 uA, long and wide for more output resistance
 
 * The output resistor isolates the cascode node from the pole-zero load and adds a zero near 500 MHz.
 * The margin bench injects across it.
 XRo amp out vss rppd w=2u l=1.5u b=0  ; about 230 ohm
 
 * cascode gate bias
-XMc1 vcnd vcnd xcn vss sg13_lv_nmos w=2u l=0.35u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; M3 density, cancels its Vgs
+XMc1 vcnd vcnd xcn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; M3 density, cancels its Vgs
 XMc2 xcn xcn vss vss sg13_lv_nmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; sets the fold level near 0.4 V
 XRfc vcnd vcn vss rppd w=0.5u l=961.5u b=0  ; 500 kOhm, 5 us with XCfc
 XCfc vcn vss cap_cmim w=81.6u l=81.6u  ; 10 pF, the wide fold node couples the cascode gate into the output
@@ -43,6 +43,10 @@ XCr vrst vdd cap_cmim w=26u l=26u  ; 1 pF gate line decoupling
 XCfb in out cap_cmim w=8.1u l=8.1u  ; Cf 100 fF
 * Mf and Mpz keep their wells on out, so their Vsg is out - vrst and Vds grows by about 70 mV a decade of current.
 XMf in vrst out out sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; reset unit, subthreshold, long for low DIBL
+* Cpz has one unit more than the ten Mpz copies. The CSA's finite gain leaves about a tenth
+* of the charge on the 7.7 pF at its input, so out decays about 10 % slower than Cf over
+* Mf's conductance, and the eleventh unit moves the zero onto that pole. With ten units the
+* last 12 % of N Q reached vg over microseconds and lifted the tail 2 us after a pulse.
 XCpz1 pz out cap_cmim w=8.1u l=8.1u
 XCpz2 pz out cap_cmim w=8.1u l=8.1u
 XCpz3 pz out cap_cmim w=8.1u l=8.1u
@@ -53,6 +57,7 @@ XCpz7 pz out cap_cmim w=8.1u l=8.1u
 XCpz8 pz out cap_cmim w=8.1u l=8.1u
 XCpz9 pz out cap_cmim w=8.1u l=8.1u
 XCpz10 pz out cap_cmim w=8.1u l=8.1u
+XCpz11 pz out cap_cmim w=8.1u l=8.1u
 XMpz1 pz vrst out out sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpz2 pz vrst out out sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpz3 pz vrst out out sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u

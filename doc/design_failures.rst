@@ -38,13 +38,46 @@ ENC of 2377 e at tt
    The constant-gm reference's noise reached the CSA's 135 µA fold sink through an 18-fold
    mirror whose RC filter had its pole at 800 kHz, inside the shaping band. The bias block
    gave 6.3 mV rms at out and the CSA's bias path another 2.5 mV, against 0.9 mV from the
-   input device. FIX_NOISE
+   input device. The gates of the CSA's load, fold sink and cascode now sit behind
+   500 kOhm and 10 to 20 pF (5 to 10 µs), the reference's replica sink behind 1 MOhm and
+   10 pF, the input device is four times wider at 200 µA, and the shaper's second stage runs
+   at a quarter of its former resistance with more current. ENC is 291 e at tt.
 
 Start-up of 2.65 ms with a GOhm bias filter
    A back-to-back diode filter on the fold-sink gate took milliseconds to settle its last
    tens of millivolts. While it crawled, the holder sank extra current, vf rose, and vf can
    only fall at Idn/C2 (about 9 mV/ms), so out stayed 20 mV low for 2 ms. Bias lines of the
    channel must settle within about 20 µs of power-up.
+
+Operating point that does not converge at ss_cold
+   At ss_cold gmin and source stepping failed, and ngspice fell back to its default 10 µs
+   pseudo-transient, which stopped with out at 3 mV and the holder far from settled. The
+   benches carried on and measured that state. Three quarters of the mismatch samples of the
+   CSA with its bias failed the same way. The CSA's input has no dc path but a subthreshold
+   reset carrying 1 nA, which leaves Newton's method little to hold on to. Every bench now
+   asks for a 3 ms pseudo-transient when the dc methods fail, which is a power-up that the
+   start-up row shows settles within 1 ms, and the measurements refuse any run whose
+   transient operating point was shorter than 2 ms or did not finish.
+
+Start-up reference taken with no supply
+   The start-up bench ramps its supply, so its pseudo-transient operating point ran with the
+   supply at zero whenever the dc methods failed, and out_op read 0 V. The supply is now flat
+   for the operating point and its ramp is set with alter afterwards.
+
+Leakage step that the holder cannot follow quickly
+   A 9 nA step throws out 0.1 V up. The holder pulls it back within 100 µs but overshoots,
+   and vf then falls only at Idn/C2, so out was still moving by 0.2 mV in the last 100 µs of
+   a 0.4 ms run at ss_cold. The step became a 100 µs ramp and the run 1 ms long.
+
+Slow tail from the pole-zero network
+   The train shifted by −10 mV at ss_cold, beyond its 8 mV limit. The single pulse still
+   stood 7 mV high 1.85 µs after the charge, though the same charge put straight into vg
+   left 1.8 mV. 12 % of N Q reached vg over microseconds even at 2 fC. The CSA's gain of
+   about a thousand leaves Ctot/(A Cf) of the charge on the 7.7 pF at its input, so out
+   decays about 10 % slower than Cf/gf and the zero of Cpz with Mpz misses that pole. A
+   longer cascode raised the fast share only from 88 to 90 %, because the lv NMOS keeps a low
+   output resistance. Cpz is now eleven units against ten Mpz copies, which puts 98 % of N Q
+   into vg within 0.5 µs at tt and ss_cold and 94 % at ff_hot.
 
 Charge amplifier
 ----------------

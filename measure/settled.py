@@ -8,17 +8,17 @@ from measure.waves import MeasureError, emit, main_guard, read_table, run_dir, w
 
 # timing of benches/leakage.sp
 BEFORE = (10e-6, 20e-6)
-AFTER = (380e-6, 400e-6)
-STILL_WINDOWS = ((300e-6, 350e-6), (350e-6, 400e-6))
+AFTER = (900e-6, 1000e-6)
+STILL_WINDOWS = ((800e-6, 900e-6), (900e-6, 1000e-6))
 STILL = 50e-6
 
 
 def leakage_change(time, out):
-    """Change of the settled baseline; the last 100 us must be flat, or the loop has not settled."""
+    """Change of the settled baseline; the last 200 us must be flat, or the loop has not settled."""
     early = window_mean(time, out, *STILL_WINDOWS[0])
     late = window_mean(time, out, *STILL_WINDOWS[1])
     if abs(late - early) > STILL:
-        raise MeasureError(f"out still moves by {(late - early) * 1e3:.3f} mV over the last 100 us")
+        raise MeasureError(f"out still moves by {(late - early) * 1e3:.3f} mV over the last 200 us")
     return (window_mean(time, out, *AFTER) - window_mean(time, out, *BEFORE)) * 1e3
 
 

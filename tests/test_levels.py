@@ -23,10 +23,11 @@ def test_transient_must_confirm_operating_point():
 
 
 def leakage_run(step_mv, still=True):
-    time = np.linspace(0, 400e-6, 4001)
+    time = np.linspace(0, 1e-3, 10001)
     out = np.where(time < 21e-6, 0.3, 0.3 + step_mv * 1e-3 * (1 - np.exp(-(time - 21e-6) / 20e-6)))
     if not still:
-        out = out + 1e-3 * time / 400e-6
+        # the holder's slow recovery, 7 mV/ms
+        out = out + 7.0 * np.clip(time - 500e-6, 0, None)
     return time, out
 
 

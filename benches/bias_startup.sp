@@ -1,5 +1,6 @@
 * bias_startup: bias generator start-up from a supply ramp
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground, as in the channel benches
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Supply ramp and stand-in loads
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})

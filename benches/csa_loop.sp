@@ -22,7 +22,9 @@ Ii 0 x1.amp DC 0 AC 0
 Vt rt 0 DC 0 AC 1
 XRt rt 0 0 rppd w=2u l=1.5u b=0
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets the dc methods converge: the CSA input's only dc
+* path is a reset carrying 1 nA. It draws under 1 pA, far below the picoamp currents here.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 * dc methods first, then a 3 ms power-up as the operating point if they fail

@@ -11,4 +11,6 @@ Ileak in 0 dc {ileak}
 Cload out 0 1p
 
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets the dc methods converge: the CSA input's only dc
+* path is a reset carrying 1 nA. It draws under 1 pA, far below the picoamp currents here.
+.option method=gear reltol=1e-4 rshunt=1e12

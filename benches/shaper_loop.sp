@@ -22,7 +22,9 @@ Iprobe1 0 return1 dc 0 ac 0
 Vprobe2 return2 out dc 0 ac 0
 Iprobe2 0 return2 dc 0 ac 0
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground lets the dc methods converge: the CSA input's only dc
+* path is a reset carrying 1 nA. It draws under 1 pA, far below the picoamp currents here.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 * dc methods first, then a 3 ms power-up as the operating point if they fail

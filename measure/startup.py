@@ -7,17 +7,20 @@ import numpy as np
 from measure.waves import MeasureError, emit, main_guard, read_table, read_values, run_dir
 
 TOLERANCE = 2e-3
+# twice the settling limit, so that a run that never settles reads as a failure
+LEAST_RUN = 2e-3
 
 
 def settle_time(time, out, final, tolerance=TOLERANCE):
-    """Last time out lies outside final +- tolerance.
+    """Last time out lies outside final +- tolerance within the run.
 
-    The run must end inside the band: a baseline still away from its operating point at the
-    end (stuck at a rail, or recovering slowly) has no settling time within the run.
+    A baseline still away from its operating point at the end (stuck at a rail, or recovering
+    slowly) lies outside the band at the last sample, so its settling time is the length of
+    the run, which must exceed the limit.
     """
     error = np.abs(out - final)
     if error[-1] > tolerance:
-        raise MeasureError(f"out ends {error[-1] * 1e3:.2f} mV from its operating point {final:.4f} V, outside +-{tolerance * 1e3:g} mV")
+        return float(time[-1])
     outside = np.nonzero(error > tolerance)[0]
     if outside.size == 0:
         return float(time[0])
@@ -31,6 +34,8 @@ def main():
     folder = run_dir()
     time, (out,) = read_table(os.path.join(folder, "startup.txt"), 1)
     final = read_values(os.path.join(folder, "run.log"), ["out_op"])["out_op"]
+    if time[-1] < LEAST_RUN:
+        raise MeasureError(f"the run ends at {time[-1] * 1e3:.3g} ms, shorter than {LEAST_RUN * 1e3:g} ms")
     emit({"settle_ms": settle_time(time, out, final) * 1e3, "out_end_mv": (out[-1] - final) * 1e3})
 
 

@@ -14,18 +14,25 @@ def test_settles_from_above_and_below():
 
 
 def test_final_value_is_the_operating_point_not_the_end():
-    # out stuck at a rail ends far from the operating point and must fail, however flat it is
+    # out stuck at a rail is flat at the end, but far from its operating point: it never settles
     time = np.linspace(0, 3e-3, 3001)
     out = np.zeros_like(time)
-    with pytest.raises(MeasureError, match="from its operating point"):
-        startup.settle_time(time, out, 0.3)
+    assert startup.settle_time(time, out, 0.3) == pytest.approx(3e-3)
 
 
-def test_slow_recovery_fails():
+def test_slow_recovery_reads_as_the_whole_run():
     time = np.linspace(0, 3e-3, 3001)
     out = 0.3 - 0.02 + 9.0 * time  # 9 mV/ms, still 7 mV low at 3 ms
-    with pytest.raises(MeasureError):
-        startup.settle_time(time, out, 0.3)
+    assert startup.settle_time(time, out, 0.3) == pytest.approx(3e-3)
+
+
+def test_short_run_is_refused(tmp_path, monkeypatch):
+    time = np.linspace(0, 1e-3, 101)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, np.full_like(time, 0.3)]))
+    (tmp_path / "run.log").write_text("out_op = 0.3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="shorter"):
+        startup.main()
 
 
 def test_always_inside_band():

@@ -5,15 +5,19 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending quiet-train clean
+.PHONY: setup sim test pytest signoff pending quiet-train clean
+
+# the measurements' Python packages, where they are missing
+setup:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # pulse bench at the typical corner: gain and peaking time
-sim:
+sim: setup
 	$(SIGNOFF) sim signoff/channel.toml pulse --corner tt
 
 test: pytest signoff pending
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off

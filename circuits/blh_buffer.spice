@@ -52,4 +52,7 @@ XWvf vf vss cparasitic c=6f
 XWns ns vss cparasitic c=8f
 XWfb fb vss cparasitic c=10f
 XWib ibbuf vss cparasitic c=3f
+XWn100 n100 vss cparasitic c=3f
+XWp10 p10 vss cparasitic c=5f
+XWn90 n90 vss cparasitic c=4f
 .ends blh_buffer

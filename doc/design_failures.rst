@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix that was kept.
-Figures are from schematic runs at the corner named.
+Every figure here comes from the schematic, in a single-bench ``signoff sim`` run or a
+block's own testbench at the corner named, made while that block was being built. The
+figures of the finished channel are those of the README, from its CI run.
 
 Baseline holder
 ---------------

@@ -24,7 +24,7 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - blocks shift
      - τ cut to 175 ns (163 ns in the shaper as built), Gd raised to about 300 with a
        cascoded load, the shift budgeted with the tail formula.
-     - train in the CI run of commit 8060596: shift −4.0, −6.6 and −6.1 mV at tt, ss_cold
+     - train in the CI run of commit fad2432: shift −4.0, −6.6 and −6.1 mV at tt, ss_cold
        and ff_hot. Before the last pulses the baseline stands 2.5, 3.3 and 2.1 mV below its
        quiet level. The run with the shaper slowed to 500 ns is pending.
    * - 2
@@ -40,7 +40,7 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - blocks leakage, offset, enc
      - PMOS-input CSA, stage 1 resting at the vg level, stage 2 referenced so that v1 equals
        vg when out equals V_BL.
-     - oppoint@tt, @ss_cold and @ff_hot at commit 8060596: I(R1) is 10, 5 and 35 nA and
+     - oppoint@tt, @ss_cold and @ff_hot at commit fad2432: I(R1) is 10, 5 and 35 nA and
        I(Mo) 120, 95 and 181 nA. ve is 0.31, 0.34 and 0.34 V, vl 0.48, 0.58 and 0.41 V, vf
        0.37, 0.40 and 0.36 V.
    * - 4
@@ -48,7 +48,7 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - 39° of margin at G = 500.
      - risks loop_margin
      - G held near 100 to 300 with g_o set by Rs, τ1 = 4 µs, τ2 = 2.9 ms.
-     - loop in the CI run of commit 8060596: G is 296, 330 and 204, the crossover 14.9, 11.5
+     - loop in the CI run of commit fad2432: G is 296, 330 and 204, the crossover 14.9, 11.5
        and 24.7 kHz, and the margin 62.9°, 62.7° and 57.4° at tt, ss_cold and ff_hot. G
        exceeds 300 at ss_cold by 10 %, with 7.7° of margin to spare. At ff_hot Idn is 2.2
        times its typical value, because the NMOS diode stack of its mirror runs partly in
@@ -76,8 +76,8 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - Train from the operating point with only out saved, mismatch from the operating
        point, start-up with a 0.5 µs step limit, faults on short benches.
      - train@tt took 113 CPU seconds (110 at ss_cold, 115 at ff_hot) at commit 6192325,
-       after its step limit was raised from 5 to 25 ns. The whole CI run of commit 8060596
-       took 157 s on eight cores and 18 CPU minutes, the planted fault included. The
+       after its step limit was raised from 5 to 25 ns. The whole CI run of commit fad2432
+       took 131 s on eight cores and 15 CPU minutes, the planted fault included. The
        timing on two cores is pending.
    * - 8
      - The start-up row could pass while the output is stuck at the lower rail.
@@ -86,7 +86,7 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - blocks settling
      - settle_ms is measured against the operating point of out at the same corner, supply
        and leakage, and the bench fails when out ends more than 2 mV from it.
-     - startup in the CI run of commit 8060596: 0.09 to 0.49 ms over the corners and both
+     - startup in the CI run of commit fad2432: 0.09 to 0.50 ms over the corners and both
        supply ends. The planted fault c2_to_supply, C2 returned to vdd, leaves out 262 mV
        below its operating point at 3 ms. The bench reads that as a settling time of 3 ms
        and fails, and the CI run's fault check passes. A stuck rail is a test case of

@@ -26,7 +26,7 @@ discharges C2 at most at Idn/C2, so fast pulses barely move the baseline while s
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of commit 8060596
+Every figure below comes from the schematic, in the CI run of commit fad2432
 (`signoff run signoff/channel.toml` on a fresh clone, last line SIGNOFF OPEN). The holder is
 not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
@@ -35,12 +35,12 @@ not drawn yet, so no figure comes from an extracted layout, and the model does n
 | Charge gain at the peak (mV/fC) | 15 to 25 | 20.6 | 19.0 | 18.5 |
 | Peaking time (ns) | 360 to 440 at tt, 300 to 500 | 395 | 478 | 346 |
 | Baseline shift after 256 pulses of 10 fC at 500 kHz (mV) | ±8 | −4.0 | −6.6 | −6.1 |
-| Baseline change, leakage 1 to 10 nA (mV) | ±3 | 0.39 | 0.39 | 0.61 |
+| Baseline change, leakage 1 to 10 nA (mV) | ±3 | 0.41 | 0.39 | 0.61 |
 | Baseline about V_BL, mean ± 3σ of 30 samples (mV) | ±30 | | −2.5 to 2.8 | |
 | Least distance of out, ve, vl, vf from a rail, 30 samples (mV) | at least 50 | | 298.6 | |
 | Phase margin of the baseline loop (deg) | at least 55 | 62.9 | 62.7 | 57.4 |
 | Loop gain G, and its crossover (kHz) | | 296, 14.9 | 330, 11.5 | 204, 24.7 |
-| Baseline settling after power-up, 1.08 and 1.32 V (ms) | at most 1 | 0.14, 0.26 | 0.47, 0.49 | 0.09, 0.09 |
+| Baseline settling after power-up, 1.08 and 1.32 V (ms) | at most 1 | 0.14, 0.26 | 0.49, 0.50 | 0.09, 0.09 |
 | Phase margin of the CSA with 6 pF (deg) | at least 60 | 110.5 | 111.7 | 111.1 |
 | Least phase margin of the shaper stages (deg) | at least 60 | 67.6 | 72.0 | 64.2 |
 | Bias start-up after the supply ramp, 1.08 and 1.32 V (µs) | at most 50 | 27.7, 26.2 | 39.2, 37.5 | 15.0, 14.4 |
@@ -81,7 +81,8 @@ signoff/pending, which CI prints. `make setup` installs NumPy and pytest with pi
 are missing, and `make sim` and `make test` call it first. `.ci/run` installs what it uses
 and calls `make test`.
 
-`make quiet-train` runs the train at ss_cold with no charge, the holder's own drift.
+`make quiet-train` runs the train at ss_cold with no charge, the holder's own drift. The
+whole CI run of commit fad2432 took 131 s on eight cores and 15 CPU minutes.
 
 ## Layout of the repository
 

@@ -3,72 +3,45 @@
 .subckt bias vdd vss ib_csa ib_shp ib_amp ib_buf vgref
 
 * Reference core, 2.5 uA per branch
-XMP1 nb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* two 2u/2u fingers, 1.25 uA each
-XMP2 pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* same as XMP1
-XMN1 na1 nb vss vss sg13_lv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* five 2u/2u units at 0.5 uA, also the reference of every sink
-XMC1 nb vc na1 vss sg13_lv_nmos w=10u l=1u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* cascode, 2u/1u per unit
-XMN2 na2 nb ns vss sg13_lv_nmos w=40u l=2u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* K = 4
-XMC2 pb vc na2 vss sg13_lv_nmos w=40u l=1u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* cascode, 2u/1u per unit
-XRREF ns vss vss rppd w=0.5u l=40u b=0
-* sets the reference current
+XMP1 nb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two 2u/2u fingers, 1.25 uA each
+XMP2 pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as XMP1
+XMN1 na1 nb vss vss sg13_lv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; five 2u/2u units at 0.5 uA, also the reference of every sink
+XMC1 nb vc na1 vss sg13_lv_nmos w=10u l=1u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; cascode, 2u/1u per unit
+XMN2 na2 nb ns vss sg13_lv_nmos w=40u l=2u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; K = 4
+XMC2 pb vc na2 vss sg13_lv_nmos w=40u l=1u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; cascode, 2u/1u per unit
+XRREF ns vss vss rppd w=0.5u l=40u b=0  ; sets the reference current
 
 * Cascode bias
-XMP3 vc pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* one finger, 1.25 uA
-XMVC vc vc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* high current density, puts the sink bottoms at about 0.13 V
+XMP3 vc pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one finger, 1.25 uA
+XMVC vc vc vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; high current density, puts the sink bottoms at about 0.13 V
 
 * Start-up
-XMPU1 vdd vc su1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* gate on vc so the pull-up nearly turns off once the reference runs
-XMPU2 su1 vc su2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* four in series keep the standing current below 0.1 uA
-XMPU3 su2 vc su3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* same as XMPU2
-XMPU4 su3 vc sx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* same as XMPU2
-XMSD sx nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* one unit, overrides the pull-up once the reference runs
-XMSI pb sx nb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* kick device, its source on nb puts it at Vgs < 0 once the reference is up
+XMPU1 vdd vc su1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; gate on vc so the pull-up nearly turns off once the reference runs
+XMPU2 su1 vc su2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; four in series keep the standing current below 0.1 uA
+XMPU3 su2 vc su3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as XMPU2
+XMPU4 su3 vc sx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as XMPU2
+XMSD sx nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one unit, overrides the pull-up once the reference runs
+XMSI pb sx nb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; kick device, its source on nb puts it at Vgs < 0 once the reference is up
 
 * Current sinks
-XMCSA na_csa nb vss vss sg13_lv_nmos w=40u l=2u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* 20 units, 10 uA
-XMCCSA ib_csa vc na_csa vss sg13_lv_nmos w=40u l=1u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* cascode, same units as the sink below
-XMSHP na_shp nb vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 10 units, 5 uA
-XMCSHP ib_shp vc na_shp vss sg13_lv_nmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* cascode, same units as the sink below
-XMAMP na_amp nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 units, 1 uA
-XMCAMP ib_amp vc na_amp vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cascode, same units as the sink below
-XMBUF na_buf nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 units, 1 uA
-XMCBUF ib_buf vc na_buf vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cascode, same units as the sink below
+XMCSA na_csa nb vss vss sg13_lv_nmos w=40u l=2u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; 20 units, 10 uA
+XMCCSA ib_csa vc na_csa vss sg13_lv_nmos w=40u l=1u ng=20 as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; cascode over its sink, same units
+XMSHP na_shp nb vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 10 units, 5 uA
+XMCSHP ib_shp vc na_shp vss sg13_lv_nmos w=20u l=1u ng=10 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; cascode over its sink, same units
+XMAMP na_amp nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 units, 1 uA
+XMCAMP ib_amp vc na_amp vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; cascode over its sink, same units
+XMBUF na_buf nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 units, 1 uA
+XMCBUF ib_buf vc na_buf vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; cascode over its sink, same units
 
 * CSA input replica
 * replica size follows four fingers of the CSA input device (512u/0.35u, 128 fingers)
 XMREP vgref vgref vdd vdd sg13_lv_pmos w=16u l=0.35u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * Four fingers halve the replica's noise on vgref. The sink runs about 15 % under the input's
 * 1.57 uA per finger because the input sits at 0.78 V of Vds, so vgref lands on the input level.
-XMRSK na_rep nbr vss vss sg13_lv_nmos w=17.2u l=2u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u
-* 2.15u fingers against the 2u fingers of XMN1, about 4.9 uA
-XMCRSK vgref vc na_rep vss sg13_lv_nmos w=17.2u l=1u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u
-* cascode, same units as the sink below
-XRFR nb nbr vss rppd w=0.5u l=1923u b=0
-* 1 MOhm, 10 us with XCFR, keeps the core noise off vgref
-XCFR nbr vss cap_cmim w=81.6u l=81.6u
-* 10 pF
+XMRSK na_rep nbr vss vss sg13_lv_nmos w=17.2u l=2u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u  ; 2.15u fingers against the 2u fingers of XMN1, about 4.9 uA
+XMCRSK vgref vc na_rep vss sg13_lv_nmos w=17.2u l=1u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u  ; cascode over its sink, same units
+XRFR nb nbr vss rppd w=0.5u l=1923u b=0  ; 1 MOhm, 10 us with XCFR, keeps the core noise off vgref
+XCFR nbr vss cap_cmim w=81.6u l=81.6u  ; 10 pF
 
 * Wire loads
 XW_nb nb vss cparasitic c=10f

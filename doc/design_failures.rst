@@ -81,6 +81,20 @@ Slow tail from the pole-zero network
    output resistance. Cpz is now eleven units against ten Mpz copies, which puts 98 % of N Q
    into vg within 0.5 µs at tt and ss_cold and 94 % at ff_hot.
 
+Planted fault not counted as caught
+   With C2 returned to vdd, out ended 262 mV below its operating point, and the start-up
+   measurement stopped with an error. The fault check counts an error as a crash, not as a
+   catch. settle_ms is now the last time out lies outside the band within the run, which is
+   the run's 3 ms when out never settles, so the row fails with a figure. The measurement
+   refuses runs shorter than 2 ms so that such a figure can never pass.
+
+Testbench slips
+   A save list given before .noise left the noise analysis without its vectors, and before
+   an op it hid the probed nodes, so noise runs first and saves come after the op. ``temp``
+   is no parameter in ngspice, so the shot-noise resistor is held at 27 C by its own
+   instance temperature. The first pulse measurement divided by a fixed 10 fC, so a run at
+   another charge read a wrong gain; the deck now carries its charge as a constant trace.
+
 Charge amplifier
 ----------------
 

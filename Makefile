@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest signoff pending quiet-train clean
+.PHONY: setup sim test pytest signoff pending quiet-train crossings clean
 
 # the measurements' Python packages, where they are missing
 setup:
@@ -30,6 +30,25 @@ signoff:
 # the train with no charge at ss_cold: the holder's own drift over the run
 quiet-train:
 	$(SIGNOFF) sim signoff/channel.toml train --corner ss_cold --at qin=0
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# name:corner:temp:vdd; the tt corners with skewed passives come from benches/crossings.toml
+CROSSINGS := ss_hot_low:ss_cold:70:1.08 ff_hot_low:ff_hot:70:1.08 ff_cold_high:ff_hot:0:1.32 \
+	tt_rc_slow:tt_rc_slow:27:1.2 tt_rc_fast:tt_rc_fast:27:1.2
+CROSSING_BENCHES := pulse loop csa_loop shaper_loop bias_startup startup
+JOBS ?= 4
+
+crossings: setup
+	mkdir -p build/crossings
+	cat signoff/channel.toml benches/crossings.toml > build/crossings/channel.toml
+	@for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':' ' '); \
+	  echo "== $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_BENCHES) --corner $$2 --at temp=$$3 --at vdd=$$4 --at ileak=1n,10n"; \
+	  $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_BENCHES) --corner $$2 --at temp=$$3 --at vdd=$$4 \
+	    --at ileak=1n,10n --out build/crossings/$$1 -j $(JOBS) > build/crossings/$$1.log 2>&1; \
+	  tail -n 25 build/crossings/$$1.log; \
+	done
+	$(PYTHON) -m measure.crossings build/crossings $(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))) > doc/crossings_table.rst
 
 pending:
 	@echo "== signoff/pending"

@@ -5,5 +5,4 @@
 .subckt blh out vbl fb vdd vss ibamp ibbuf
 Xamp out vbl ve vdd vss ibamp blh_amp
 Xbuffer ve fb vdd vss ibbuf blh_buffer
-XWve ve vss cparasitic c=5f
 .ends blh

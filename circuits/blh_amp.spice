@@ -20,13 +20,4 @@ XM5 d1 vcas x1 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XM6 ve vcas x2 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM3 x1 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long, small gm against the pair's
 XM4 x2 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* wiring
-XWtail tail vss cparasitic c=4f
-XWd1 d1 vss cparasitic c=3f
-XWve ve vss cparasitic c=3f
-XWvcas vcas vss cparasitic c=3f
-XWx1 x1 vss cparasitic c=2f
-XWx2 x2 vss cparasitic c=2f
-XWib ibamp vss cparasitic c=2f
 .ends blh_amp

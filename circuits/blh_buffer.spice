@@ -40,19 +40,10 @@ XC1 vl vss cap_cmim w=11.5u l=11.5u  ; 198 fF, tau1 = C1 nVT/Idp = 4 us
 XMn1 vdd vl mn1 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three in series, against its own floor at ff_hot
 XMn2 mn1 vl mn2 vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMn3 mn2 vl vf vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2 vf vss cap_cmim w=82u l=82u  ; 10 pF, tau2 = C2 VT/Idn = 2.9 ms
+XC2a vf vss cap_cmim w=58u l=58u  ; 10 pF in two halves, tau2 = C2 VT/Idn = 2.9 ms
+XC2b vf vss cap_cmim w=58u l=58u  ; one MIM may not exceed 5625 um2 (MIM.g)
 
 * output device
 XMo fb vf ns vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; sinks Ib plus N times the leakage, narrow to lift vf and so ve near 0.4 V
 XRs ns vss vss rppd w=0.5u l=48u b=19  ; 500 kOhm sets g_o near 1.5 uS and so the loop gain
-
-* wiring
-XWvl vl vss cparasitic c=4f
-XWvf vf vss cparasitic c=6f
-XWns ns vss cparasitic c=8f
-XWfb fb vss cparasitic c=10f
-XWib ibbuf vss cparasitic c=3f
-XWn100 n100 vss cparasitic c=3f
-XWp10 p10 vss cparasitic c=5f
-XWn90 n90 vss cparasitic c=4f
 .ends blh_buffer

@@ -70,8 +70,12 @@ def mix(major, *minors):
 
 # floorplan, bottom row first
 # "|net" starts a well on that net, "dummy:M" is a dummy finger the size of M.
-idp = mix("Mpd2", "Midp") + fingers("Mb1", "Mb2", "Mb3", "Mb4", "Mb5", "Mb6")
-third = (len(idp) + 2) // 3
+# Idp's output fingers sit among diode fingers at the end of the row nearest the trunks,
+# because every femtofarad on vl slows the follower pole tau1.
+outputs = fingers("Midp")
+diodes = fingers("Mpd2")
+near_vl = diodes[:1] + [finger for output in outputs for finger in (output, "Mpd2")]
+far = diodes[len(near_vl) - len(outputs):]
 idn = [finger for pair in zip(fingers("Mdn1", "Mdn2", "Mdn3", "Mdn4", "Mdn5", "Mdn6"),
                               fingers("Midn1", "Midn2", "Midn3", "Midn4", "Midn5", "Midn6"))
        for finger in pair]
@@ -79,10 +83,10 @@ idn = [finger for pair in zip(fingers("Mdn1", "Mdn2", "Mdn3", "Mdn4", "Mdn5", "M
 ROWS = [
     ["Rs", "|vss"] + mix("Mnd1", "Mna"),
     ["|vss"] + idn,
-    ["|vss"] + fingers("Mn1", "Mn2", "Mn3", "Mo", "Mvc", "M3", "M4", "M5", "M6"),
-    ["|vdd"] + idp[:third],
-    ["|vdd"] + idp[third:2 * third],
-    ["|vdd"] + idp[2 * third:],
+    ["|vss"] + fingers("Mvc", "M3", "M4", "M5", "M6", "Mo", "Mn1", "Mn2", "Mn3"),
+    ["|vdd"] + far[:len(far) // 2],
+    ["|vdd"] + far[len(far) // 2:],
+    ["|vdd"] + fingers("Mb1", "Mb2", "Mb3", "Mb4", "Mb5", "Mb6") + near_vl,
     ["|vdd"] + fingers("Mbias", "Mtail", "Mcb") + mix("Md1", "Mib", "Ma"),
     ["|tail", "dummy:M1a", "M1a", "M2a", "M2b", "M1b", "dummy:M1b", "|vl", "Mp"],
 ]
@@ -94,12 +98,13 @@ layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("blh")
+target = top
 layer = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
 pcells = {}
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    target.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(name, x, y, half):
@@ -115,7 +120,7 @@ def pcell(name, **params):
 
 def place(cell, x, y, rotation=0):
     trans = pya.DCplxTrans(1.0, rotation, False, x, y)
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    target.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return trans
 
 
@@ -170,13 +175,16 @@ def resistor(name, x, y):
     turn = pya.DCplxTrans(1.0, 180, False, 0, 0)
     bounds = cell.dbbox().transformed(turn)
     trans = pya.DCplxTrans(1.0, 0, False, x - bounds.left, y + 0.6 - bounds.top) * turn
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    target.insert(pya.DCellInstArray(cell.cell_index(), trans))
     ends = shapes_of(cell, "m1", trans)
     terminals = [(net, end.center().x, end.center().y) for net, end in zip(device["nodes"], ends)]
     return terminals, cell.dbbox().transformed(trans).right, y + 0.9, trans, cell
 
 
 def draw_row(entries, y):
+    """Draws a row into a cell of its own, whose terminals are then shifted with it."""
+    global target
+    target = layout.create_cell(f"row{y:.0f}")
     kind = None
     x, well_net, well_start, since_tap = 0.0, None, None, 0.0
     terminals, top_y, wells = [], y, []
@@ -221,28 +229,38 @@ def draw_row(entries, y):
     if kind == "pmos":
         for net, start, end in wells:
             bounds = pya.DBox()
-            for instance in top.each_inst():
+            for instance in target.each_inst():
                 activ = instance.dbbox_per_layer(layer["activ"])
                 if not activ.empty() and y - 0.1 <= activ.bottom <= top_y and start - 0.1 <= activ.left <= end:
                     bounds += activ
             bounds = bounds.enlarged(1.3, 1.3)
             box("nwell", bounds.left, bounds.bottom, bounds.right, bounds.top)
-    return terminals, x, top_y
+    row, target = target, top
+    return terminals, x, top_y, row
 
 
 # rows and their channels
 
-rows, y = [], 0.0
+# Rows end flush at the right, next to the trunks, to keep the tracks short.
+drawn, y = [], 0.0
 for entries in ROWS:
-    terminals, right, top_y = draw_row(entries, y)
+    terminals, right, top_y, row = draw_row(entries, y)
+    drawn.append((terminals, right, top_y, row))
+    nets = len({net for net, _, _ in terminals})
+    y = top_y + 0.6 + nets * TRACK + ROW_GAP
+flush = max(right for _, right, _, _ in drawn)
+
+rows = []
+for terminals, right, top_y, row in drawn:
+    shift = flush - right
+    top.insert(pya.DCellInstArray(row.cell_index(), pya.DCplxTrans(1.0, 0, False, shift, 0)))
+    terminals = [(net, x + shift, y) for net, x, y in terminals]
     nets = []
     for net, _, _ in sorted(terminals, key=lambda item: item[1]):
         if net not in nets:
             nets.append(net)
     tracks = {net: top_y + 0.6 + index * TRACK for index, net in enumerate(nets)}
-    rows.append((terminals, tracks, right))
-    y = top_y + 0.6 + len(nets) * TRACK + ROW_GAP
-rows_top = y
+    rows.append((terminals, tracks, flush))
 
 
 # capacitors under the rows
@@ -264,7 +282,11 @@ box("topmetal1", plate.right - 1, plate.bottom, x_c2b + 1, plate.top)
 x_c1 = x_c2b + c2_side + 2.0
 y_c1 = y_caps + c2_side - c1_side
 cap("C1", x_c1, y_c1)
-box("m5", x_c2b + c2_side, y_c1 - 0.6, x_c1, y_c1 + c1_side + 0.6)
+c2_top, c2_bottom = DEVICES["C2a"]["nodes"]
+c1_top, c1_bottom = DEVICES["C1"]["nodes"]
+assert DEVICES["C2b"]["nodes"] == [c2_top, c2_bottom], "C2's halves differ"
+if c1_bottom == c2_bottom:
+    box("m5", x_c2b + c2_side, y_c1 - 0.6, x_c1, y_c1 + c1_side + 0.6)
 caps_right = x_c1 + c1_side + 0.6
 
 
@@ -274,8 +296,9 @@ rows_of = {}
 for index, (terminals, _, _) in enumerate(rows):
     for net, _, _ in terminals:
         rows_of.setdefault(net, set()).add(index)
-trunk_nets = sorted((net for net, found in rows_of.items() if len(found) > 1 or net in ("vf", "vl")),
-                    key=lambda net: (net != "vss", net in ("vf", "vl"), net))
+cap_nets = {c2_top, c2_bottom, c1_top, c1_bottom}
+trunk_nets = sorted((net for net, found in rows_of.items() if len(found) > 1 or net in cap_nets),
+                    key=lambda net: (net != "vss", net in (c2_top, c1_top), net))
 x_trunk = max(caps_right, max(row[2] for row in rows)) + 3.0
 trunk_x = {net: x_trunk + index * TRUNK for index, net in enumerate(trunk_nets)}
 trunk_span = {net: [] for net in trunk_nets}
@@ -307,13 +330,15 @@ def via4_stack(net, x, y, top_metal):
 
 
 plate_right = x_c2b + c2_side + 0.6
-box("m5", plate_right - 1, y_caps - 0.6, trunk_x["vss"] + 0.6, y_caps + 1.4)
-via4_stack("vss", trunk_x["vss"], y_caps + 0.4, False)
-c2_net, c1_net = DEVICES["C2a"]["nodes"][0], DEVICES["C1"]["nodes"][0]
-box("topmetal1", x_c2b + c2_side - 2, y_caps + 4, trunk_x[c2_net] + 1.0, y_caps + 6)
-via4_stack(c2_net, trunk_x[c2_net], y_caps + 5, True)
-box("topmetal1", x_c1 + c1_side - 2, y_c1 + c1_side / 2 - 1, trunk_x[c1_net] + 1.0, y_c1 + c1_side / 2 + 1)
-via4_stack(c1_net, trunk_x[c1_net], y_c1 + c1_side / 2, True)
+box("m5", plate_right - 1, y_caps - 0.6, trunk_x[c2_bottom] + 0.6, y_caps + 1.4)
+via4_stack(c2_bottom, trunk_x[c2_bottom], y_caps + 0.4, False)
+if c1_bottom != c2_bottom:
+    box("m5", x_c1 + c1_side - 1, y_c1 - 0.6, trunk_x[c1_bottom] + 0.6, y_c1 + 1.4)
+    via4_stack(c1_bottom, trunk_x[c1_bottom], y_c1 + 0.4, False)
+box("topmetal1", x_c2b + c2_side - 2, y_caps + 4, trunk_x[c2_top] + 1.0, y_caps + 6)
+via4_stack(c2_top, trunk_x[c2_top], y_caps + 5, True)
+box("topmetal1", x_c1 + c1_side - 2, y_c1 + c1_side / 2 - 1, trunk_x[c1_top] + 1.0, y_c1 + c1_side / 2 + 1)
+via4_stack(c1_top, trunk_x[c1_top], y_c1 + c1_side / 2, True)
 
 for net, spans in trunk_span.items():
     box("m4", trunk_x[net] - 0.2, min(spans) - 0.3, trunk_x[net] + 0.2, max(spans) + 0.3)

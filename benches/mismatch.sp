@@ -11,8 +11,8 @@ optran 1 1 1 1u 3m 0
 op
 echo "out_op = $&v(out)"
 echo "ve_op = $&v(xdut.xcore.xblh.ve)"
-echo "vl_op = $&v(xdut.xcore.xblh.xbuffer.vl)"
-echo "vf_op = $&v(xdut.xcore.xblh.xbuffer.vf)"
+echo "vl_op = $&v(xdut.xcore.xblh.vl)"
+echo "vf_op = $&v(xdut.xcore.xblh.vf)"
 echo "vdd_op = $&v(vdd)"
 echo "vbl_op = $&v(vbl)"
 save v(out)

@@ -16,8 +16,8 @@ let rs_v = @n.xdut.xcore.xblh.xbuffer.xrs.nr1[v]
 let i_mo_na = 1e9 * @n.xdut.xcore.xblh.xbuffer.xrs.nr1[power] / rs_v
 let out_v = v(out)
 let ve_v = v(xdut.xcore.xblh.ve)
-let vl_v = v(xdut.xcore.xblh.xbuffer.vl)
-let vf_v = v(xdut.xcore.xblh.xbuffer.vf)
+let vl_v = v(xdut.xcore.xblh.vl)
+let vf_v = v(xdut.xcore.xblh.vf)
 let vg_v = v(xdut.xcore.vg)
 let vgref_v = v(xdut.xcore.vgref)
 let v1_v = v(xdut.xcore.v1)

@@ -4,5 +4,5 @@
 
 .subckt blh out vbl fb vdd vss ibamp ibbuf
 Xamp out vbl ve vdd vss ibamp blh_amp
-Xbuffer ve fb vdd vss ibbuf blh_buffer
+Xbuffer ve fb vdd vss ibbuf vl vf blh_buffer
 .ends blh

@@ -1,5 +1,6 @@
 * slew-rate-limited buffer of the baseline holder
-.subckt blh_buffer ve fb vdd vss ibbuf
+* vl and vf are ports, so that a bench can probe them by the same name in the extracted holder
+.subckt blh_buffer ve fb vdd vss ibbuf vl vf
 
 * current ladder
 * Each step divides by the finger ratio of devices of one size, so the ratios hold over corners.

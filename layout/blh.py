@@ -158,14 +158,14 @@ def finger(name, x, y, nets):
     drain, gate_net, source = nets[:3]
     terminals = [(source, left.center().x, top_y - 0.25), (gate_net, center, top_y + 0.46),
                  (drain, right.center().x, top_y - 0.25)]
-    return terminals, right.right + 0.07, top_y + 0.71, trans, cell
+    return terminals, right.right + 0.07, top_y + 0.71
 
 
 def tap(kind, net, x, y):
     cell = pcell("ntap1", w="1u", l="0.78u") if kind == "pmos" else pcell("ptap1", w="0.78u", l="0.78u")
     trans = place(cell, x, y)
     metal = shapes_of(cell, "m1", trans)[0]
-    return [(net, metal.center().x, metal.center().y)], cell.dbbox().transformed(trans).right, y + 1.05, trans, cell
+    return [(net, metal.center().x, metal.center().y)], cell.dbbox().transformed(trans).right, y + 1.05
 
 
 def resistor(name, x, y):
@@ -178,7 +178,7 @@ def resistor(name, x, y):
     target.insert(pya.DCellInstArray(cell.cell_index(), trans))
     ends = shapes_of(cell, "m1", trans)
     terminals = [(net, end.center().x, end.center().y) for net, end in zip(device["nodes"], ends)]
-    return terminals, cell.dbbox().transformed(trans).right, y + 0.9, trans, cell
+    return terminals, cell.dbbox().transformed(trans).right, y + 0.9
 
 
 def draw_row(entries, y):
@@ -191,7 +191,7 @@ def draw_row(entries, y):
 
     def add(result):
         nonlocal x, top_y
-        found, right, height, _, _ = result
+        found, right, height = result
         terminals.extend(found)
         x = right + GAP
         top_y = max(top_y, height)

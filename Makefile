@@ -2,26 +2,37 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# a Python with the klayout module, and KLayout itself for the picture
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest signoff pending quiet-train crossings clean
+.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings clean
 
 # the measurements' Python packages, where they are missing
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # pulse bench at the typical corner: gain and peaking time
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim signoff/channel.toml pulse --corner tt
 
 test: pytest signoff pending
+
+# the holder's GDS, which signoff checks and extracts; never committed
+layout:
+	$(LAYOUT_PYTHON) layout/blh.py
+
+# doc/blh_layout.png from that GDS
+layout-picture: layout
+	$(KLAYOUT) -zz -r doc/layout_picture.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@status=0; for config in $(RUN_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -38,7 +49,7 @@ CROSSINGS := ss_hot_low:ss_cold:70:1.08 ff_hot_low:ff_hot:70:1.08 ff_cold_high:f
 CROSSING_BENCHES := pulse loop csa_loop shaper_loop bias_startup startup
 JOBS ?= 4
 
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	cat signoff/channel.toml benches/crossings.toml > build/crossings/channel.toml
 	@for crossing in $(CROSSINGS); do \

@@ -62,8 +62,47 @@ def csa_measure(path):
     return {"pm_deg": pm, "ugf_mhz": crossover / 1e6}
 
 
+def open_loop_gain(drive_in, drive_out):
+    """The CSA's own gain gm/G from two small-signal drives at a low frequency, the loop closed.
+
+    Each drive gives (v_in, v_out, i_feedback, i_pz): the voltages of in and out and the
+    currents into the in pin and into the pz pin. The amplifier's core delivers
+    -(gm v_in + G v_out) into out, which meets the injected current, the pole-zero network's
+    current and the feedback network's current (the in pin's, as every capacitor is open).
+    The networks are left out of G on purpose: their admittance N (g_f + s Cf) vanishes at the
+    reset's decay, so they do not load the amplifier for the late part of the charge.
+    """
+    rows = []
+    for v_in, v_out, i_pin, i_pz, injected in (drive_in + (0.0,), drive_out + (1.0,)):
+        rows.append(([v_in, v_out], injected + i_pin - i_pz))
+    matrix = np.array([row[0] for row in rows])
+    if abs(np.linalg.det(matrix)) <= 1e-12 * np.abs(matrix).max() ** 2:
+        raise MeasureError("the two drives are not independent, so gm and G can't be told apart")
+    gm, conductance = np.linalg.solve(matrix, np.array([row[1] for row in rows]))
+    if gm.real <= 0 or conductance.real <= 0:
+        raise MeasureError(f"gm {gm.real:.3g} S and G {conductance.real:.3g} S must both be positive")
+    return float(abs(gm / conductance)), float(gm.real), float(conductance.real)
+
+
+def csa_gain_measure(path):
+    """Open-loop gain from benches/csa_loop.sp at the lowest frequency of its table."""
+    _, traces = read_table(path, 16)
+    parts = [traces[2 * k][0] + 1j * traces[2 * k + 1][0] for k in range(8)]
+    return open_loop_gain(tuple(parts[:4]), tuple(parts[4:]))
+
+
+CSA_LEAKAGES = ("1n", "10n")
+
+
 def csa_main():
-    emit(csa_measure(os.path.join(run_dir(), "csa_loop.txt")))
+    folder = run_dir()
+    for leakage in CSA_LEAKAGES:
+        figures = csa_measure(os.path.join(folder, f"csa_loop_{leakage}.txt"))
+        gain, gm, conductance = csa_gain_measure(os.path.join(folder, f"csa_gain_{leakage}.txt"))
+        # both leakages print the margin under one name, so both are judged
+        print(f"pm_deg = {figures['pm_deg']:.6g}")
+        emit({f"ugf_mhz_{leakage}": figures["ugf_mhz"], f"open_loop_gain_{leakage}": gain,
+              f"input_gm_ms_{leakage}": gm * 1e3, f"output_conductance_us_{leakage}": conductance * 1e6})
 
 
 def shaper_measure(path):

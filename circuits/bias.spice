@@ -34,8 +34,8 @@ XMBUF na_buf nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u p
 XMCBUF ib_buf vc na_buf vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; cascode over its sink, same units
 
 * CSA input replica
-* replica size follows four fingers of the CSA input device (512u/0.35u, 128 fingers)
-XMREP vgref vgref vdd vdd sg13_lv_pmos w=16u l=0.35u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* replica size follows four fingers of the CSA input device (192u/0.5u, 192 fingers)
+XMREP vgref vgref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u
 * Four fingers halve the replica's noise on vgref. The sink runs about 15 % under the input's
 * 1.57 uA per finger because the input sits at 0.78 V of Vds, so vgref lands on the input level.
 XMRSK na_rep nbr vss vss sg13_lv_nmos w=17.2u l=2u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u  ; 2.15u fingers against the 2u fingers of XMN1, about 4.9 uA

@@ -11,7 +11,7 @@ XMpb ibias ibias vdd vdd sg13_lv_pmos w=256u l=8u ng=16 as=87.04p ad=87.04p ps=5
 XMpl amp ibf vdd vdd sg13_lv_pmos w=320u l=8u ng=20 as=108.8p ad=108.8p ps=642.7u pd=642.7u  ; 20 fingers, 12.5 uA output branch, so the cascode takes most of the fold current
 XMpr vbn ibias vdd vdd sg13_lv_pmos w=192u l=8u ng=12 as=65.28p ad=65.28p ps=386.7u pd=386.7u  ; 12 fingers, 7.5 uA NMOS reference
 XMpn vcnd ibias vdd vdd sg13_lv_pmos w=64u l=8u ng=4 as=21.76p ad=21.76p ps=128.7u pd=128.7u  ; 4 fingers, 2.5 uA cascode bias
-XRfp ibias ibf vss rppd w=0.5u l=1923u b=0  ; 1 MOhm, 20 us with XCfp
+XRfp ibias ibf vss rppd w=0.5u l=961.5u b=0  ; 500 kOhm, 10 us with XCfp
 XCfp ibf vdd cap_cmim w=115.5u l=115.5u  ; 20 pF, a large C keeps the resistor's own noise low
 
 * NMOS reference and filtered sink gate

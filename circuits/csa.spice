@@ -19,13 +19,13 @@ XMnr vbn vbn vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 * Every mirror gate line is filtered near 8 to 32 kHz. Keep these time constants at or
 * below about 20 us, because a slower line drags the baseline holder at power-up.
 XRfn vbn vbnf vss rppd w=0.5u l=1923u b=0  ; 1 MOhm, 20 us with XCf1, the reference and the bias core are the largest noise after the input device
-XCf1 vbnf vss cap_cmim w=115.5u l=115.5u  ; 20 pF, the 29x mirror needs the quietest gate
+XCf1 vbnf vss cap_cmim w=115.5u l=115.5u  ; 20 pF, the 31x mirror needs the quietest gate
 XMnm vrst vbn vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 130 nA, gives Mf near 75 mV of Vds at 1 nA
 
 * input device and fold
 XM1 fold in vdd vdd sg13_lv_pmos w=192u l=0.5u ng=192 as=65.3p ad=65.3p ps=516u pd=516u  ; 1u fingers in moderate inversion for Vsg near 0.38 V at ff and 70 C, about 3 mS
 XM2 fold vbnf vss vss sg13_lv_nmos w=124u l=8u ng=31 as=42.16p ad=42.16p ps=248.7u pd=248.7u  ; 31 fingers, 232 uA, long for low gm and a high fold resistance
-XM3 amp vcn fold vss sg13_lv_nmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=100.7u pd=100.7u  ; NMOS cascode, 7.5 uA in weak inversion, 4u long for gm ro near 100
+XM3 amp vcn fold vss sg13_lv_nmos w=48u l=4u ng=12 as=16.32p ad=16.32p ps=100.7u pd=100.7u  ; NMOS cascode, 12.5 uA in weak inversion, 4u long for gm ro near 40
 
 * The output resistor isolates the cascode node from the pole-zero load and adds a zero near 500 MHz.
 * The margin bench injects across it.
@@ -33,7 +33,7 @@ XRo amp out vss rppd w=2u l=1.5u b=0  ; about 230 ohm
 
 * cascode gate bias
 XMc1 vcnd vcnd xcn vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; M3 finger at 4x its density, lifts the fold 40 mV over XMc2
-XMc2 xcn xcn vss vss sg13_lv_nmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; sets the fold level near 0.4 V
+XMc2 xcn xcn vss vss sg13_lv_nmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; sets the fold level near 0.45 V
 XRfc vcnd vcn vss rppd w=0.5u l=961.5u b=0  ; 500 kOhm, 5 us with XCfc
 XCfc vcn vss cap_cmim w=81.6u l=81.6u  ; 10 pF, the wide fold node couples the cascode gate into the output
 

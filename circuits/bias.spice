@@ -38,7 +38,7 @@ XMCBUF ib_buf vc na_buf vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=8.6
 XMREP vgref vgref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u
 * Four fingers halve the replica's noise on vgref. The sink's 4.4 uA puts each finger near the
 * input's 1.15 uA, so vgref lands within 3 mV of the input level at every corner.
-XMRSK na_rep nbr vss vss sg13_lv_nmos w=17.2u l=2u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u  ; 2.15u fingers against the 2u fingers of XMN1, about 4.9 uA
+XMRSK na_rep nbr vss vss sg13_lv_nmos w=17.2u l=2u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u  ; 2.15u fingers against the 2u fingers of XMN1, about 4.4 uA
 XMCRSK vgref vc na_rep vss sg13_lv_nmos w=17.2u l=1u ng=8 as=5.848p ad=5.848p ps=35.08u pd=35.08u  ; cascode over its sink, same units
 XRFR nb nbr vss rppd w=0.5u l=1923u b=0  ; 1 MOhm, 10 us with XCFR, keeps the core noise off vgref
 XCFR nbr vss cap_cmim w=81.6u l=81.6u  ; 10 pF

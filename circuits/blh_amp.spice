@@ -9,15 +9,15 @@ XMvc vcas vcas vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u
 
 * input pair, common centroid as A B B A
 * out on the diode side, so ve rises with out
-XM1a d1 out tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 2 x 24 um2 a side against offset, weak inversion for gm
-XM2a ve vbl tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM2b ve vbl tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM1b d1 out tail tail sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM1a d1 out tail tail sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 2 x 24 um2 a side against offset, long for a high tail so ve has room at ff and 10 nA
+XM2a ve vbl tail tail sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM2b ve vbl tail tail sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM1b d1 out tail tail sg13_lv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * cascoded mirror load
 * The lv NMOS loses output resistance to its pocket implant even when long, so the load is cascoded for gain.
-XM5 d1 vcas x1 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; cascode, weak inversion
-XM6 ve vcas x2 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5 d1 vcas x1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; short cascode, Gd near 150 so G stays within 100 to 300
+XM6 ve vcas x2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3 x1 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long, small gm against the pair's
 XM4 x2 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

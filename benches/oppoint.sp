@@ -30,5 +30,28 @@ echo "vf_v = $&vf_v"
 echo "vg_v = $&vg_v"
 echo "vgref_v = $&vgref_v"
 echo "v1_v = $&v1_v"
+
+* holder follower currents and the leakage on vl and vf
+* Device probes name schematic instances, so this bench runs on the schematic only.
+let idp_na = 1e9 * @n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[ids]
+let idn_pa = 1e12 * @n.xdut.xcore.xblh.xbuffer.xmidn1.nsg13_lv_nmos[ids]
+let idn_ref_pa = 1e12 * @n.xdut.xcore.xblh.xbuffer.xmdn1.nsg13_lv_nmos[ids]
+let imn_pa = 1e12 * @n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[ids]
+let vl_junction = abs(@n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[ijd])
+let vl_gate = abs(@n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[igd]) + abs(@n.xdut.xcore.xblh.xbuffer.xmp.nsg13_lv_pmos[igs])
+let vl_gate = vl_gate + abs(@n.xdut.xcore.xblh.xbuffer.xmn1.nsg13_lv_nmos[igs] + @n.xdut.xcore.xblh.xbuffer.xmn1.nsg13_lv_nmos[igd] + @n.xdut.xcore.xblh.xbuffer.xmn1.nsg13_lv_nmos[igb])
+let vl_gate = vl_gate + abs(@n.xdut.xcore.xblh.xbuffer.xmn2.nsg13_lv_nmos[igs] + @n.xdut.xcore.xblh.xbuffer.xmn2.nsg13_lv_nmos[igd] + @n.xdut.xcore.xblh.xbuffer.xmn2.nsg13_lv_nmos[igb])
+let vl_gate = vl_gate + abs(@n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[igs] + @n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[igd] + @n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[igb])
+let vf_junction = abs(@n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[ijs]) + abs(@n.xdut.xcore.xblh.xbuffer.xmidn1.nsg13_lv_nmos[ijd])
+let vf_gate = abs(@n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[igs]) + abs(@n.xdut.xcore.xblh.xbuffer.xmidn1.nsg13_lv_nmos[igd])
+let vf_gate = vf_gate + abs(@n.xdut.xcore.xblh.xbuffer.xmo.nsg13_lv_nmos[igs] + @n.xdut.xcore.xblh.xbuffer.xmo.nsg13_lv_nmos[igd] + @n.xdut.xcore.xblh.xbuffer.xmo.nsg13_lv_nmos[igb])
+let vl_leak_pa = 1e12 * (vl_junction + vl_gate)
+let vf_leak_pa = 1e12 * (vf_junction + vf_gate)
+echo "idp_na = $&idp_na"
+echo "idn_pa = $&idn_pa"
+echo "idn_ref_pa = $&idn_ref_pa"
+echo "imn_pa = $&imn_pa"
+echo "vl_leak_pa = $&vl_leak_pa"
+echo "vf_leak_pa = $&vf_leak_pa"
 .endc
 .end

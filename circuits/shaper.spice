@@ -13,11 +13,11 @@ XMnb nbias nbias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=20.7u p
 * Stage 1 is set to 164 ns and stage 2 to 156 ns, not 175 ns, because the finite loop
 * gain of the two stages adds to the peaking time.
 XMt1 tail1 nbias vss vss sg13_lv_nmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.7u pd=48.7u ; 12 units, 6 uA tail
-XMa1 mirror1 vg tail1 vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; pair in weak inversion, gm near 2I/(n Ut)
-XMb1 first1 vgref tail1 vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u ; matched to the left half
-XMc1 mirror1 mirror1 vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; mirror load, 2u long for low gm and flicker
-XMd1 first1 mirror1 vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; matched to the diode
-XMe1 v1 first1 vdd vdd sg13_lv_pmos w=24u l=2u ng=8 as=8.16p ad=8.16p ps=48.7u pd=48.7u ; 4x the load for zero systematic offset
+XMa1 mirror1 vg tail1 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; narrow for a larger Vgs, keeps the pair saturated at ff and 1.08 V
+XMb1 first1 vgref tail1 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to the left half
+XMc1 mirror1 mirror1 vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; mirror load, 1u for a small Vsg, since the pair's drain sits only Vsg below vdd
+XMd1 first1 mirror1 vdd vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; matched to the diode
+XMe1 v1 first1 vdd vdd sg13_lv_pmos w=24u l=1u ng=8 as=8.16p ad=8.16p ps=48.7u pd=48.7u ; 4x the load for zero systematic offset
 XMf1 v1 nbias vss vss sg13_lv_nmos w=48u l=2u ng=24 as=16.3p ad=16.3p ps=96.7u pd=96.7u ; 24 units, 12 uA, sinks the Rin current at full swing
 XRz1 first1 comp1 vss rppd w=0.5u l=98.0u b=0 ; nulling resistor, zero into the left half plane
 XCc1 comp1 v1 cap_cmim w=12.25u l=12.25u ; Miller capacitor, scaled with the pair gm

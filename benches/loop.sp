@@ -9,8 +9,12 @@ Vinject sense out dc 0 ac 1
 .control
 * dc methods first, then a 3 ms power-up as the operating point if they fail
 optran 1 1 1 1u 3m 0
-save v(out) v(sense)
 op
+echo "out_op = $&v(out)"
+echo "ve_op = $&v(xdut.xblh.ve)"
+echo "vl_op = $&v(xdut.xblh.xbuffer.vl)"
+echo "vf_op = $&v(xdut.xblh.xbuffer.vf)"
+save v(out) v(sense)
 ac dec 20 0.1 10meg
 let out_real = real(v(out))
 let out_imag = imag(v(out))

@@ -86,3 +86,51 @@ def test_shaper_file_keeps_stage_order(tmp_path):
     assert margins[0] == pytest.approx(loop.margin(frequency, slow)[0], abs=0.1)
     assert margins[1] == pytest.approx(loop.margin(frequency, fast)[0], abs=0.1)
     assert margins[0] < margins[1]
+
+
+def test_shaper_file_in_the_other_order(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    slow = two_pole(frequency, 300, 1e-5, 2e-8)
+    fast = two_pole(frequency, 300, 1e-5, 2e-10)
+    columns = []
+    for true in (fast, slow):
+        voltage = true * 2 + 1
+        current = true * 2 + 1
+        for part in (voltage.real, voltage.imag, current.real, current.imag):
+            columns += [frequency, part]
+    np.savetxt(tmp_path / "shaper_loop.txt", np.column_stack(columns))
+    margins = loop.shaper_measure(str(tmp_path / "shaper_loop.txt"))
+    assert margins[0] > margins[1]
+    assert margins[1] == pytest.approx(loop.margin(frequency, slow)[0], abs=0.1)
+
+
+def test_third_pole_lowers_the_margin():
+    # a pole at the crossover takes 45 degrees, the lag the holder's amplifier output adds
+    frequency = np.logspace(-1, 7, 801)
+    ratio = two_pole(frequency, 150, 2.9e-3, 4e-6)
+    pm, crossover, _ = loop.margin(frequency, ratio)
+    third = ratio / (1 + 1j * frequency / crossover)
+    pm_third, crossover_third, _ = loop.margin(frequency, third)
+    assert crossover_third < crossover
+    expected = 90 - np.degrees(np.arctan(2 * np.pi * crossover_third * 4e-6) + np.arctan(crossover_third / crossover))
+    assert pm_third == pytest.approx(expected, abs=0.5)
+
+
+def test_gain_that_never_falls_fails():
+    frequency = np.logspace(-1, 2, 31)
+    with pytest.raises(MeasureError, match="never falls"):
+        loop.margin(frequency, two_pole(frequency, 150, 2.9e-3, 4e-6))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        loop.measure(str(tmp_path / "loop.txt"))
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "loop.txt").write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(MeasureError):
+        loop.measure(str(tmp_path / "loop.txt"))
+    (tmp_path / "shaper_loop.txt").write_text(("0.1 nan" + " 0.1 1" * 7 + "\n") * 3)
+    with pytest.raises(MeasureError):
+        loop.shaper_measure(str(tmp_path / "shaper_loop.txt"))

@@ -3,7 +3,7 @@
 
 * tail and cascode bias
 XMbias ibamp ibamp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; takes 1 uA
-XMtail tail ibamp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA, keeps 130 mV of Vsd at ss_cold
+XMtail tail ibamp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA, 137 mV above its saturation voltage at ss_cold under the long pair
 XMcb vcas ibamp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.25 uA for the cascode gate
 XMvc vcas vcas vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; narrow and long, about 0.15 V above the cascodes' Vgs
 

@@ -12,8 +12,8 @@ optran 1 1 1 1u 3m 0
 op
 echo "out_op = $&v(out)"
 echo "ve_op = $&v(xdut.xblh.ve)"
-echo "vl_op = $&v(xdut.xblh.xbuffer.vl)"
-echo "vf_op = $&v(xdut.xblh.xbuffer.vf)"
+echo "vl_op = $&v(xdut.xblh.vl)"
+echo "vf_op = $&v(xdut.xblh.vf)"
 save v(out) v(sense)
 ac dec 20 0.1 10meg
 let out_real = real(v(out))

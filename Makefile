@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings clean
+.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns clean
 
 # the measurements' Python packages, where they are missing
 setup:
@@ -60,6 +60,17 @@ crossings: setup layout
 	  tail -n 25 build/crossings/$$1.log; \
 	done
 	$(PYTHON) -m measure.crossings build/crossings $(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))) > doc/crossings_table.rst
+
+# the train with the shaper's resistors scaled for about 500 ns peaking, outside CI
+SLOW_FACTOR ?= 1.37
+
+train-500ns: setup layout
+	mkdir -p build/train500
+	$(PYTHON) benches/slow_shaper.py $(SLOW_FACTOR) build/train500/shaper.spice
+	cp signoff/channel.toml build/train500/channel.toml
+	printf '\n[[cell]]\nname = "shaper"\nschematic = "build/train500/shaper.spice"\n' >> build/train500/channel.toml
+	$(SIGNOFF) sim build/train500/channel.toml pulse train --corner tt,ss_cold,ff_hot --at ileak=1n \
+	  --out build/train500/runs -j $(JOBS) | tee build/train500/runs.log
 
 pending:
 	@echo "== signoff/pending"

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix that was kept.
-Every figure here comes from the schematic, in a single-bench ``signoff sim`` run or a
-block's own testbench at the corner named, made while that block was being built. The
-figures of the finished channel are those of the README, from its CI run.
+Each failure met while the channel was built and its corners closed, with its cause and the
+fix that was kept. Every figure here comes from the schematic, in a single-bench ``signoff
+sim`` run or a block's own testbench at the corner named, made while that block was being
+built, unless it says that it comes from the extracted holder. The figures of the finished
+channel are those of the README, from its CI run.
 
 Baseline holder
 ---------------
@@ -133,3 +134,111 @@ Mirror ratios 18 to 30 % off
 Start-up pull-up drawing 290 nA
    Two stacked 0.15/10 µm PMOS with their gates at vss stayed on. They are now gated from the
    cascode line and four are stacked, which leaves 43 nA at tt.
+
+Corner closure
+--------------
+
+These failures were met while the rows were closed at the five locked corners with 1 and
+10 nA of leakage. A run named ``NAME`` is ``signoff sim signoff/channel.toml BENCH --out
+build/NAME`` at the corners given.
+
+CSA output in triode at ff, 70 C and 10 nA
+   The output rested 151 mV under VDD, the 77 mV step of 10 fC took the PMOS load into
+   triode, A fell to about 100 and 38 % of N Q reached vg late. Gain was 12.2 mV/fC and
+   peaking 594 ns at ff_hot_rc_slow. Cf is now 200 fF with ten 200 fF Cpz units, which halves
+   the step, the input device is 192 fingers of 1u/0.5u in moderate inversion (Vsg 0.376 V
+   against 0.312 V at ff and 70 C), and the load is 320u/8u in weak inversion at 12.5 µA
+   (Vsd,sat 132 mV). The least headroom is now 58 mV, at ff_hot_rc_slow with 10 nA.
+
+Positive loop through the CSA's bias lines near 10 kHz
+   With the high-resistance load, the load's gate-drain capacitance coupled out into its
+   filtered gate line, which also fed the NMOS reference and the cascode bias, and through
+   them the fold sink. The loop phase swung by about 200° between 3 and 30 kHz and the
+   margin measurement refused the loop as positive at tt, ff_hot and ff_hot_rc_slow. Only the
+   load now sits on the filtered line, and the other mirror outputs take the unfiltered
+   diode. Slowing that filter to 20 µs brought the fault back at ss_cold, so it stays at
+   10 µs. The CSA margin is 116 to 122°.
+
+ENC of 406 e with a small input device
+   An intermediate input device of 128u/0.5u and a three-finger replica gave 406 e at tt
+   (run ``csa_v4_np``), from the input's flicker noise and the replica's noise on vgref. The
+   final input device, a four-finger replica and a 1 MOhm fold-sink filter give 350 e.
+
+CSA open-loop gain capped by the fold
+   At 7.5 µA in the output branch the fold current split between the cascode (1/gm of about
+   6 kOhm) and a fold resistance of 17 to 20 kOhm, so the effective gm was only 1.6 to
+   1.9 mS. A 12.5 µA branch and a longer fold sink raised it to 2.4 to 2.9 mS. A is now 1240
+   to 1878 over the corners and leakages, against the plan's 1300 at Cf = 200 fF. Three
+   attempts are recorded: 1487 at tt in run ``csa_v4``, 1524 in ``csa_v5`` and 1678 in
+   ``csa_final_loop``. The NMOS cascode's intrinsic gain is only 33 to 56 for any length from
+   2 to 8 µm, so the last 5 % at ff_hot_rc_slow with 10 nA needs a cascoded fold sink or a
+   gain-boosted cascode, which is a change of architecture. Gain and shift, which the budget
+   protects, are met there.
+
+Reset Vds of 33 mV at ff_hot
+   A 14 µm reset-gate sink left Mf with 33 mV of Vds at ff_hot, where it leaves saturation.
+   At 20 µm it is 55 mV at ff_hot, 71 mV at tt and 88 mV at ss_cold.
+
+Loop margin of 51° at ff_hot_rc_slow
+   The oppoint bench (run with --schematic, because it reads device currents) shows that the
+   lag missing from the loop model is Idn, not leakage. At 70 C the six-device diode stack of
+   the Idn mirror has only 25 mV across it and works in triode, so the one-to-one stack
+   mirror gives 1.9 times its reference and Idn is 233 pA at ff_hot against 90 pA at tt. τ2
+   falls to about 1.1 ms and the crossover comes near τ1's pole. Leakage on vf is at most 4 %
+   of Idn, most of it Mo's gate current. A cascoded Idn reference moved Idn only to 203 pA,
+   because the replica also works in triode at that density. The margin was recovered through
+   the loop gain instead: the amplifier's cascodes went from 4u/2u to 2u/1u, which holds Gd
+   near 150 and G between 132 and 186 at every corner and leakage. The least margin is now
+   60.4° on the schematic and 58.6° with the extracted holder, at ff_hot_rc_slow with 10 nA.
+
+Loop gain halved at 10 nA
+   At ff_hot_rc_slow Mo must sink 90 nA more at 10 nA, so ve rose by 118 mV to 0.426 V and
+   the amplifier's output device was left 39 mV above its saturation voltage. Gd fell from 251
+   to 105. The pair is now 3u/8u (the same 24 µm² per device), whose larger Vsg lifts the tail
+   by about 90 mV at ff while the tail source keeps 137 mV of saturation margin at ss_cold.
+
+Shaper stage 1 pair in triode at ff and 1.08 V
+   Peaking was 509 ns at ff_hot_rc_slow because stage 1's input pair sat in triode (78 mV of
+   Vds against a Vdsat of 130 mV), so the stage loop gain at 1 MHz fell to 3. The pair is now
+   10u/1u in two fingers and the stage's load 1 µm long, and the shaper alone peaks at 435 ns
+   there against 431 ns at tt with slow passives.
+
+Peaking over 500 ns at ss_cold with the slower CSA
+   The 200 fF feedback and 2 pF on vg added about 20 ns of CSA rise, and peaking reached 506 ns
+   at ss_cold with 10 nA (run ``m1_pl``). The shaper's signal resistors and their reference
+   copies are 6.5 % shorter, which keeps every stage ratio and the gain, and peaking now runs
+   from 325 ns at ss_cold_rc_fast to 482 ns at ss_cold, 396 ns at tt (run ``m2_pulse``, with
+   the extracted holder).
+
+Train shift over 8 mV at ss_cold
+   After the CSA and loop changes, the shift was −8.65 mV at ss_cold and −8.23 mV at
+   ff_hot_rc_slow with 1 nA (run ``m1_train``, extracted holder). The slow-passive corners
+   leave the most pulse tail at the next pulse, and while out stays above V_BL between pulses
+   MP cannot pull vl down, so vl climbs by about 10 mV a pulse over the first 15 pulses. The
+   exponential follower MN lifts vf by about 5 mV during that climb, and vf falls back only
+   at Idn/C2. The shorter shaper of the previous note cut the tail and the shift to −7.18 mV
+   at ss_cold (run ``m2_train``). A four times faster error amplifier and a twice larger C1
+   with twice the Idp were tried on the schematic at ss_cold over 60 pulses, in ngspice runs of
+   copies of the train deck, and moved the shift by 0.3 mV and by nothing, so neither was
+   kept.
+
+Probes of the holder under extraction
+   Once the holder ran extracted, a probe of v(xdut.xcore.xblh.xbuffer.vl) found no vector.
+   The extracted cell is flat, so vl and vf are now ports of blh_buffer and the benches probe
+   them at the holder's level.
+
+Layout
+------
+
+Holder layout rule checks
+   The first drawing broke NBL.a, because the deck grows a buried layer from the NWell and
+   merges it with the ntap's own, which left slivers under 1 µm (each well now runs 1.3 µm
+   past every Activ); pSD.b, because the PMOS PCell's pSD stands 0.18 µm out (fingers are now
+   0.7 µm apart); and TM1.b between the two halves of C2 and C1. A single 10 pF C2 breaks
+   MIM.g (at most 5625 µm² a MIM) and the PCell's 8 pF limit, so C2 is two 58 µm squares in
+   the schematic too, because LVS adds the areas of parallel MIMs.
+
+Loop margin lost to wiring on vl
+   The first floorplan put 148 fF of wiring on vl against C1's 198 fF, and the tt loop margin
+   fell from 64.4° to 55.8°. Rows now end flush against the trunks and Idp's output fingers sit
+   among the diode fingers at the trunk end of their row, which leaves about 55 fF on vl.

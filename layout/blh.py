@@ -19,9 +19,14 @@ OUTPUT = os.path.join(ROOT, "build/layout/blh.gds")
 GAP = 0.7          # between fingers, pSD.b
 WELL_GAP = 6.0     # between wells on different nets
 TAP_EVERY = 36.0   # P+ run between well taps, LU.a allows 20 to the nearer one
-TRACK = 0.7        # Metal2 track pitch
-TRUNK = 2.0        # Metal4 trunk pitch
-ROW_GAP = 1.5      # from the last track to the next row
+TRACK = 0.6        # Metal2 track pitch
+TRACK_HALF = 0.16  # half a track's width
+MIN_TRACKS = 1
+SHARE_GAP = 1.0    # between two nets on one track
+TRUNK = 0.8        # Metal4 trunk pitch
+ROW_GAP = 0.8      # from the last track to the next row
+RS_GAP = 1.5       # between the resistor and the rows beside it
+WELL_SPACE = {True: 1.6, False: 3.5}  # between facing wells on the same net, on different nets (NBL.b, NBL.c)
 
 LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), via1=(19, 0), m2=(10, 0),
               via2=(29, 0), m3=(30, 0), via3=(49, 0), m4=(50, 0), via4=(66, 0), m5=(67, 0),
@@ -68,10 +73,17 @@ def mix(major, *minors):
     return [few[slots.index(slot)] if slot in slots else many.pop() for slot in range(total)]
 
 
-# floorplan, bottom row first
-# "|net" starts a well on that net, "dummy:M" is a dummy finger the size of M.
-# Idp's output fingers sit among diode fingers at the end of the row nearest the trunks,
-# because every femtofarad on vl slows the follower pole tau1.
+def well(net, names):
+    return [(net, name) for name in names]
+
+
+# floorplan
+# Entries are (well net, finger); "dummy:M" is a dummy finger the size of M. The top rows
+# below have a fixed right-hand end next to the trunks, and FILLER fills every row from the
+# bottom up, left of that end. Row 0 starts with Rs, whose body stands up beside the rows above.
+
+# Idp's output fingers sit among diode fingers at the right end, and MP, the Idp row and the
+# MN stack share the rows under C1, because every femtofarad on vl slows the follower pole tau1.
 outputs = fingers("Midp")
 diodes = fingers("Mpd2")
 near_vl = diodes[:1] + [finger for output in outputs for finger in (output, "Mpd2")]
@@ -80,35 +92,42 @@ idn = [finger for pair in zip(fingers("Mdn1", "Mdn2", "Mdn3", "Mdn4", "Mdn5", "M
                               fingers("Midn1", "Midn2", "Midn3", "Midn4", "Midn5", "Midn6"))
        for finger in pair]
 
-ROWS = [
-    ["Rs", "|vss"] + mix("Mnd1", "Mna"),
-    ["|vss"] + idn,
-    ["|vss"] + fingers("Mvc", "M3", "M4", "M5", "M6", "Mo", "Mn1", "Mn2", "Mn3"),
-    ["|vdd"] + far[:len(far) // 2],
-    ["|vdd"] + far[len(far) // 2:],
-    ["|vdd"] + fingers("Mb1", "Mb2", "Mb3", "Mb4", "Mb5", "Mb6") + near_vl,
-    ["|vdd"] + fingers("Mbias", "Mtail", "Mcb") + mix("Md1", "Mib", "Ma"),
-    ["|tail", "dummy:M1a", "M1a", "M2a", "M2b", "M1b", "dummy:M1b", "|vl", "Mp"],
-]
+# input pair, A B over B A, in a ring of dummies on one well
+upper = fingers("M1a") + fingers("M2a")
+lower = fingers("M2b") + fingers("M1b")
+dummies = ["dummy:M1a"] * (len(upper) + 2)
+PAIR = [dummies, ["dummy:M1a"] + lower + ["dummy:M1b"], ["dummy:M1a"] + upper + ["dummy:M1b"], dummies]
+
+FIRST = [(None, "Rs")] + well("vss", fingers("Mo"))
+TOP_ROWS = [
+    well("vdd", near_vl),
+    well("vss", fingers("Mn1", "Mn2", "Mn3")) + well("vl", ["Mp"]),
+    well("vss", fingers("M3", "M5", "M4", "M6")),
+] + [well("tail", row) for row in PAIR]
+# A unit of FILLER stays in one row, so that a chain is not split where it would need a trunk.
+half = len(idn) // 2
+FILLER = ([well("vss", idn[:half]), well("vss", idn[half:])]
+          + [well("vss", [name]) for name in mix("Mnd1", "Mna") + fingers("Mvc")]
+          + [well("vdd", [name]) for name in far]
+          + [well("vdd", fingers("Mb1", "Mb2", "Mb3", "Mb4", "Mb5", "Mb6"))]
+          + [well("vdd", [name]) for name in mix("Md1", "Mib", "Ma") + fingers("Mcb", "Mbias", "Mtail")])
+
+# Wires on ve take the lowest track of a channel and wires on vl the highest, and their trunks
+# stand apart, because ve swings by about 0.6 V on each pulse.
+LOWEST, HIGHEST = "ve", "vl"
+TRUNK_ORDER = ["vss", "vl", "vdd", "ve", "vf"]
+MERGED_WELLS = {"tail"}
 
 
-# drawing
+# kit cells
 
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("blh")
-target = top
 layer = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
 pcells = {}
-
-
-def box(name, x1, y1, x2, y2):
-    target.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, half):
-    box(name, x - half, y - half, x + half, y + half)
+outlines = {}
 
 
 def pcell(name, **params):
@@ -118,20 +137,256 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, x, y, rotation=0):
-    trans = pya.DCplxTrans(1.0, rotation, False, x, y)
-    target.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return trans
-
-
 def shapes_of(cell, name, trans=pya.DCplxTrans()):
-    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()),
-                  key=lambda item: (item.left, item.bottom))
+    key = (cell.cell_index(), name)
+    if key not in outlines:
+        region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
+        outlines[key] = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
+                               key=lambda item: (item.left, item.bottom))
+    return sorted((item.transformed(trans) for item in outlines[key]), key=lambda item: (item.left, item.bottom))
 
 
 def microns(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def kind_of(name):
+    return "pmos" if "pmos" in DEVICES[name]["model"] else "nmos"
+
+
+# rows
+# A row is laid out at the origin, then placed; nothing is drawn until it is placed.
+
+class Row:
+    def __init__(self):
+        self.cells, self.boxes, self.terminals, self.wells = [], [], [], []
+        self.width = self.height = 0.0
+        self.body = None
+
+    def place(self, cell, x, y, rotation=0):
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+        self.cells.append((cell, trans))
+        return trans
+
+
+def finger(row, name, x, nets):
+    """One MOS finger with its gate contact on top."""
+    device = DEVICES[name]
+    width = device["w"] / device["ng"]
+    cell = pcell(kind_of(name), w=microns(width), l=microns(device["l"]), ng=1)
+    trans = row.place(cell, x, 0.0)
+    left, right = shapes_of(cell, "m1", trans)
+    gate = shapes_of(cell, "poly", trans)[0]
+    center = gate.center().x
+    row.boxes.append(("poly", pya.DBox(gate.left, width, gate.right, width + 0.7)))
+    row.boxes.append(("cont", pya.DBox(center - 0.08, width + 0.38, center + 0.08, width + 0.54)))
+    drain, gate_net, source = nets[:3]
+    row.terminals += [(source, left.center().x, width - 0.25), (gate_net, center, width + 0.46),
+                      (drain, right.center().x, width - 0.25)]
+    return cell, trans, right.right + 0.07, width + 0.71
+
+
+def tap(row, kind, net, x):
+    cell = pcell("ntap1", w="1u", l="0.78u") if kind == "pmos" else pcell("ptap1", w="0.78u", l="0.78u")
+    trans = row.place(cell, x, 0.0)
+    metal = shapes_of(cell, "m1", trans)[0]
+    row.terminals.append((net, metal.center().x, metal.center().y))
+    return cell, trans, cell.dbbox().transformed(trans).right, 1.05
+
+
+def resistor(row, x):
+    """Rs with both contacts at the row's foot and its body standing up."""
+    device = DEVICES["Rs"]
+    cell = pcell("rppd", w=microns(device["w"]), l=microns(device["l"]), b=device["b"])
+    bounds = cell.dbbox()
+    trans = row.place(cell, x - bounds.left, 0.6)
+    ends = shapes_of(cell, "m1", trans)
+    row.terminals += [(net, end.center().x, end.center().y) for net, end in zip(device["nodes"], ends)]
+    row.body = cell.dbbox().transformed(trans)
+    return row.body.right + 1.0, max(end.top for end in ends) + 0.3
+
+
+def lay_row(entries):
+    row = Row()
+    x, current = 0.0, None
+
+    def add(found):
+        nonlocal x
+        cell, trans, right, height = found
+        x = right + GAP
+        row.height = max(row.height, height)
+        activ = cell.dbbox_per_layer(layer["activ"]).transformed(trans)
+        current["activ"] += activ
+
+    def close():
+        add(tap(row, current["kind"], current["net"], x))
+        row.wells.append(current)
+
+    for net, entry in entries:
+        if entry == "Rs":
+            x, height = resistor(row, x)
+            row.height = max(row.height, height)
+            continue
+        name = entry.split(":")[-1]
+        kind = kind_of(name)
+        if current is None or net != current["net"]:
+            if current is not None:
+                close()
+                x += WELL_GAP
+            current = dict(net=net, kind=kind, activ=pya.DBox(), since_tap=0.0)
+        assert kind == current["kind"], f"{name} is not a {current['kind']} like the rest of its well"
+        if current["since_tap"] == 0.0 or current["since_tap"] + DEVICES[name]["l"] + 0.7 > TAP_EVERY:
+            add(tap(row, kind, net, x))
+            current["since_tap"] = 0.0
+        nets = [net] * 4 if entry.startswith("dummy:") else DEVICES[name]["nodes"]
+        assert nets[3] == net, f"{name} has its bulk on {nets[3]}, not on its well's {net}"
+        add(finger(row, name, x, nets))
+        current["since_tap"] += DEVICES[name]["l"] + 0.7
+    if current is not None:
+        close()
+    row.width = x - GAP
+    return row
+
+
+# filling
+# Each row takes as much FILLER as fits left of its own end. The rows beside the resistor are
+# narrower, and their count is raised until the first row past them clears its body.
+
+widths = {}
+
+
+def width_of(entries):
+    key = tuple(entries)
+    if key not in widths:
+        widths[key] = lay_row(entries).width
+    return widths[key]
+
+
+def fill(right_edge, beside, left_edge):
+    limit_of = lambda index: right_edge - (left_edge if 1 <= index <= beside else 0.0)
+    flat = lambda units: [entry for unit in units for entry in unit]
+    for extra in range(40):
+        queue, contents, pending = list(FILLER), [], list(TOP_ROWS)
+        while pending or not contents:
+            index = len(contents)
+            head = FIRST if index == 0 else []
+            end = pending[0] if index >= extra else []
+            if end and width_of(head + end) > limit_of(index):
+                end = []
+            taken = []
+            for unit in list(queue):
+                if width_of(head + flat(taken + [unit]) + end) <= limit_of(index):
+                    taken.append(unit)
+                    queue.remove(unit)
+            contents.append(head + flat(taken) + end)
+            if end:
+                pending.pop(0)
+        if not queue:
+            return contents
+    raise SystemExit("the filler does not fit")
+
+
+def channels(rows, shifts, right_edge):
+    """Track of every net in each row's channel, shared where spans do not meet."""
+    found = {}
+    for index, row in enumerate(rows):
+        for net, _, _ in row.terminals:
+            found.setdefault(net, set()).add(index)
+    trunks = {net for net, where in found.items() if len(where) > 1} | CAP_NETS
+    result = []
+    for row, shift in zip(rows, shifts):
+        spans = {}
+        for net, x, _ in row.terminals:
+            low, high = spans.get(net, (x + shift, x + shift))
+            spans[net] = (min(low, x + shift), max(high, x + shift))
+        for net in spans:
+            if net in trunks:
+                spans[net] = (spans[net][0], right_edge)
+        ends, tracks = [], {}
+        for net in sorted(spans, key=lambda item: spans[item]):
+            if net in (LOWEST, HIGHEST):
+                continue
+            for index, end in enumerate(ends):
+                if spans[net][0] > end + SHARE_GAP:
+                    break
+            else:
+                index = len(ends)
+                ends.append(0.0)
+            ends[index] = spans[net][1]
+            tracks[net] = index
+        offset = 1 if LOWEST in spans else 0
+        tracks = {net: index + offset for net, index in tracks.items()}
+        if LOWEST in spans:
+            tracks[LOWEST] = 0
+        if HIGHEST in spans:
+            tracks[HIGHEST] = offset + len(ends)
+        count = max(MIN_TRACKS, offset + len(ends) + (HIGHEST in spans))
+        result.append((tracks, count))
+    return result, trunks
+
+
+def nwell_boxes(row, shift, y):
+    return [(item["net"], item["activ"].moved(shift, y).enlarged(1.3, 1.3))
+            for item in row.wells if item["kind"] == "pmos"]
+
+
+def stack(rows, shifts, tracks):
+    """Row heights, with facing wells kept apart."""
+    ys, y, below = [], 0.0, []
+    for row, shift, (_, count) in zip(rows, shifts, tracks):
+        for net, item in nwell_boxes(row, shift, 0.0):
+            for other, lower in below:
+                if net == other and net in MERGED_WELLS:
+                    continue
+                if item.left < lower.right + 3.5 and lower.left < item.right + 3.5:
+                    y = max(y, lower.top + WELL_SPACE[net == other] - item.bottom)
+        ys.append(y)
+        below = nwell_boxes(row, shift, y)
+        y += row.height + 0.6 + count * TRACK + ROW_GAP
+    return ys
+
+
+def plan(right_edge):
+    probe = lay_row(FIRST)
+    left_edge = probe.body.right + RS_GAP
+    for beside in range(40):
+        rows = [lay_row(entries) for entries in fill(right_edge, beside, left_edge)]
+        shifts = [0.0] + [right_edge - row.width for row in rows[1:]]
+        tracks, trunks = channels(rows, shifts, right_edge + 100.0)
+        ys = stack(rows, shifts, tracks)
+        if beside + 1 >= len(rows) or ys[beside + 1] - 1.5 >= probe.body.top + 0.5:
+            return rows, shifts, tracks, trunks, ys
+    raise SystemExit("the resistor does not fit beside the rows")
+
+
+# capacitors, placed first: C2 at the bottom under the rows
+
+c2_side = DEVICES["C2a"]["w"]
+c1_side = DEVICES["C1"]["w"]
+c2_top, c2_bottom = DEVICES["C2a"]["nodes"]
+c1_top, c1_bottom = DEVICES["C1"]["nodes"]
+assert DEVICES["C2b"]["nodes"] == [c2_top, c2_bottom], "C2's halves differ"
+CAP_NETS = {c2_top, c2_bottom, c1_top, c1_bottom}
+c2_right = 2 * c2_side + 2.4
+
+# The rows and trunks together span C2's width; the row edge follows the number of trunks.
+trunk_count = 16
+for _ in range(6):
+    right_edge = c2_right - 2.0 - trunk_count * TRUNK
+    rows, shifts, tracks, trunks, ys = plan(right_edge)
+    if len(trunks) == trunk_count:
+        break
+    trunk_count = len(trunks)
+
+
+# drawing
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, half):
+    box(name, x - half, y - half, x + half, y + half)
 
 
 def terminal_stack(x, y):
@@ -142,184 +397,60 @@ def terminal_stack(x, y):
     square("via2", x, y, 0.095)
 
 
-def finger(name, x, y, nets):
-    """One MOS finger with its gate contact on top; returns its terminals and right edge."""
+def place_cap(name, x, y):
     device = DEVICES[name]
-    kind = "pmos" if "pmos" in device["model"] else "nmos"
-    width = device["w"] / device["ng"]
-    cell = pcell(kind, w=microns(width), l=microns(device["l"]), ng=1)
-    trans = place(cell, x, y)
-    left, right = shapes_of(cell, "m1", trans)
-    gate = shapes_of(cell, "poly", trans)[0]
-    top_y = y + width
-    center = gate.center().x
-    box("poly", gate.left, top_y, gate.right, top_y + 0.7)
-    square("cont", center, top_y + 0.46, 0.08)
-    drain, gate_net, source = nets[:3]
-    terminals = [(source, left.center().x, top_y - 0.25), (gate_net, center, top_y + 0.46),
-                 (drain, right.center().x, top_y - 0.25)]
-    return terminals, right.right + 0.07, top_y + 0.71
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": microns(device["w"]), "l": microns(device["l"])})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, 0, False, x, y)))
+    return shapes_of(cell, "topmetal1", pya.DCplxTrans(1.0, 0, False, x, y))[0]
 
 
-def tap(kind, net, x, y):
-    cell = pcell("ntap1", w="1u", l="0.78u") if kind == "pmos" else pcell("ptap1", w="0.78u", l="0.78u")
-    trans = place(cell, x, y)
-    metal = shapes_of(cell, "m1", trans)[0]
-    return [(net, metal.center().x, metal.center().y)], cell.dbbox().transformed(trans).right, y + 1.05
+column = right_edge + 2.0
+order = sorted(trunks, key=lambda net: (TRUNK_ORDER.index(net) if net in TRUNK_ORDER else len(TRUNK_ORDER), net))
+trunk_x = {net: column + index * TRUNK for index, net in enumerate(order)}
+trunk_span = {net: [] for net in order}
 
+wells = {}
+placed = []
+for index, (row, shift, y, (track_of, _)) in enumerate(zip(rows, shifts, ys, tracks)):
+    cell = layout.create_cell(f"row{index}")
+    for kit_cell, trans in row.cells:
+        cell.insert(pya.DCellInstArray(kit_cell.cell_index(), trans))
+    for name, item in row.boxes:
+        cell.shapes(layer[name]).insert(item)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, 0, False, shift, y)))
+    for net, item in nwell_boxes(row, shift, y):
+        key = net if net in MERGED_WELLS else (net, len(wells))
+        wells[key] = wells.get(key, pya.DBox()) + item
+    base = y + row.height + 0.6
+    terminals = [(net, x + shift, ty + y) for net, x, ty in row.terminals]
+    track_y = {net: base + slot * TRACK for net, slot in track_of.items()}
+    placed.append((terminals, track_y))
 
-def resistor(name, x, y):
-    """The rppd turned over, its contacts at the row's foot and its body below."""
-    device = DEVICES[name]
-    cell = pcell("rppd", w=microns(device["w"]), l=microns(device["l"]), b=device["b"])
-    turn = pya.DCplxTrans(1.0, 180, False, 0, 0)
-    bounds = cell.dbbox().transformed(turn)
-    trans = pya.DCplxTrans(1.0, 0, False, x - bounds.left, y + 0.6 - bounds.top) * turn
-    target.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    ends = shapes_of(cell, "m1", trans)
-    terminals = [(net, end.center().x, end.center().y) for net, end in zip(device["nodes"], ends)]
-    return terminals, cell.dbbox().transformed(trans).right, y + 0.9
+# The well reaches 1.3 um past every Activ, so that the buried layer that the deck derives
+# from it covers the taps' own nBuLay and leaves no sliver (NBL.a).
+for item in wells.values():
+    box("nwell", item.left, item.bottom, item.right, item.top)
 
-
-def draw_row(entries, y):
-    """Draws a row into a cell of its own, whose terminals are then shifted with it."""
-    global target
-    target = layout.create_cell(f"row{y:.0f}")
-    kind = None
-    x, well_net, well_start, since_tap = 0.0, None, None, 0.0
-    terminals, top_y, wells = [], y, []
-
-    def add(result):
-        nonlocal x, top_y
-        found, right, height = result
-        terminals.extend(found)
-        x = right + GAP
-        top_y = max(top_y, height)
-
-    def close_well():
-        if well_net is not None:
-            add(tap(kind, well_net, x, y))
-            wells.append((well_net, well_start, x))
-
-    for entry in entries:
-        if entry == "Rs":
-            add(resistor(entry, x, y))
-            x += 1.0
-            continue
-        if entry.startswith("|"):
-            close_well()
-            if well_net is not None:
-                x += WELL_GAP
-            well_net, well_start, since_tap = entry[1:], x, 0.0
-            continue
-        name = entry.split(":")[-1]
-        device = DEVICES[name]
-        kind = "pmos" if "pmos" in device["model"] else "nmos"
-        if since_tap == 0.0 or since_tap + device["l"] + 0.7 > TAP_EVERY:
-            add(tap(kind, well_net, x, y))
-            since_tap = 0.0
-        nets = [well_net] * 4 if entry.startswith("dummy:") else device["nodes"]
-        assert nets[3] == well_net, f"{name} has its bulk on {nets[3]}, not on the row's {well_net}"
-        add(finger(name, x, y, nets))
-        since_tap += device["l"] + 0.7
-    close_well()
-
-    # The well reaches 1.3 um past every Activ, so that the buried layer that the deck
-    # derives from it covers the taps' own nBuLay and leaves no sliver (NBL.a).
-    if kind == "pmos":
-        for net, start, end in wells:
-            bounds = pya.DBox()
-            for instance in target.each_inst():
-                activ = instance.dbbox_per_layer(layer["activ"])
-                if not activ.empty() and y - 0.1 <= activ.bottom <= top_y and start - 0.1 <= activ.left <= end:
-                    bounds += activ
-            bounds = bounds.enlarged(1.3, 1.3)
-            box("nwell", bounds.left, bounds.bottom, bounds.right, bounds.top)
-    row, target = target, top
-    return terminals, x, top_y, row
-
-
-# rows and their channels
-
-# Rows end flush at the right, next to the trunks, to keep the tracks short.
-drawn, y = [], 0.0
-for entries in ROWS:
-    terminals, right, top_y, row = draw_row(entries, y)
-    drawn.append((terminals, right, top_y, row))
-    nets = len({net for net, _, _ in terminals})
-    y = top_y + 0.6 + nets * TRACK + ROW_GAP
-flush = max(right for _, right, _, _ in drawn)
-
-rows = []
-for terminals, right, top_y, row in drawn:
-    shift = flush - right
-    top.insert(pya.DCellInstArray(row.cell_index(), pya.DCplxTrans(1.0, 0, False, shift, 0)))
-    terminals = [(net, x + shift, y) for net, x, y in terminals]
-    nets = []
-    for net, _, _ in sorted(terminals, key=lambda item: item[1]):
-        if net not in nets:
-            nets.append(net)
-    tracks = {net: top_y + 0.6 + index * TRACK for index, net in enumerate(nets)}
-    rows.append((terminals, tracks, flush))
-
-
-# capacitors under the rows
-
-def cap(name, x, y):
-    device = DEVICES[name]
-    cell = pcell("cmim", w=microns(device["w"]), l=microns(device["l"]))
-    return shapes_of(cell, "topmetal1", place(cell, x, y))[0]
-
-
-x = max(tx for net, tx, _ in rows[0][0][:2]) + 3.0  # right of the resistor
-c2_side = DEVICES["C2a"]["w"]
-c1_side = DEVICES["C1"]["w"]
-y_caps = -4.0 - c2_side
-plate = cap("C2a", x, y_caps)
-x_c2b = x + c2_side + 1.2
-cap("C2b", x_c2b, y_caps)
-box("topmetal1", plate.right - 1, plate.bottom, x_c2b + 1, plate.top)
-x_c1 = x_c2b + c2_side + 2.0
-y_c1 = y_caps + c2_side - c1_side
-cap("C1", x_c1, y_c1)
-c2_top, c2_bottom = DEVICES["C2a"]["nodes"]
-c1_top, c1_bottom = DEVICES["C1"]["nodes"]
-assert DEVICES["C2b"]["nodes"] == [c2_top, c2_bottom], "C2's halves differ"
-if c1_bottom == c2_bottom:
-    box("m5", x_c2b + c2_side, y_c1 - 0.6, x_c1, y_c1 + c1_side + 0.6)
-caps_right = x_c1 + c1_side + 0.6
-
-
-# trunks
-
-rows_of = {}
-for index, (terminals, _, _) in enumerate(rows):
-    for net, _, _ in terminals:
-        rows_of.setdefault(net, set()).add(index)
-cap_nets = {c2_top, c2_bottom, c1_top, c1_bottom}
-trunk_nets = sorted((net for net, found in rows_of.items() if len(found) > 1 or net in cap_nets),
-                    key=lambda net: (net != "vss", net in (c2_top, c1_top), net))
-x_trunk = max(caps_right, max(row[2] for row in rows)) + 3.0
-trunk_x = {net: x_trunk + index * TRUNK for index, net in enumerate(trunk_nets)}
-trunk_span = {net: [] for net in trunk_nets}
-
-for terminals, tracks, _ in rows:
-    for net, track_y in tracks.items():
-        xs = [tx for name, tx, _ in terminals if name == net]
+for terminals, track_y in placed:
+    for net, y in track_y.items():
+        xs = [x for name, x, _ in terminals if name == net]
         if net in trunk_x:
-            xs.append(trunk_x[net])
-            square("via2", trunk_x[net], track_y, 0.095)
-            box("m3", trunk_x[net] - 0.15, track_y - 0.25, trunk_x[net] + 0.15, track_y + 0.25)
-            square("via3", trunk_x[net], track_y, 0.095)
-            trunk_span[net].append(track_y)
-        box("m2", min(xs) - 0.3, track_y - 0.2, max(xs) + 0.3, track_y + 0.2)
-    for net, tx, ty in terminals:
-        terminal_stack(tx, ty)
-        box("m3", tx - 0.15, ty - 0.25, tx + 0.15, tracks[net] + 0.2)
-        square("via2", tx, tracks[net], 0.095)
+            x = trunk_x[net]
+            xs.append(x)
+            square("via2", x, y, 0.095)
+            box("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+            square("via3", x, y, 0.095)
+            trunk_span[net].append(y)
+        box("m2", min(xs) - 0.3, y - TRACK_HALF, max(xs) + 0.3, y + TRACK_HALF)
+    for net, x, y in terminals:
+        terminal_stack(x, y)
+        box("m3", x - 0.15, y - 0.25, x + 0.15, track_y[net] + 0.2)
+        square("via2", x, track_y[net], 0.095)
 
 
 # capacitor plates to their trunks
+# Vias land on Metal5 outside every MIM: a tab of the bottom plate, or a pad of its own that
+# the top plate reaches in TopMetal1.
 
 def via4_stack(net, x, y, top_metal):
     square("via4", x, y, 0.095)
@@ -329,16 +460,33 @@ def via4_stack(net, x, y, top_metal):
     trunk_span[net].append(y)
 
 
-plate_right = x_c2b + c2_side + 0.6
-box("m5", plate_right - 1, y_caps - 0.6, trunk_x[c2_bottom] + 0.6, y_caps + 1.4)
-via4_stack(c2_bottom, trunk_x[c2_bottom], y_caps + 0.4, False)
-if c1_bottom != c2_bottom:
-    box("m5", x_c1 + c1_side - 1, y_c1 - 0.6, trunk_x[c1_bottom] + 0.6, y_c1 + 1.4)
-    via4_stack(c1_bottom, trunk_x[c1_bottom], y_c1 + 0.4, False)
-box("topmetal1", x_c2b + c2_side - 2, y_caps + 4, trunk_x[c2_top] + 1.0, y_caps + 6)
-via4_stack(c2_top, trunk_x[c2_top], y_caps + 5, True)
-box("topmetal1", x_c1 + c1_side - 2, y_c1 + c1_side / 2 - 1, trunk_x[c1_top] + 1.0, y_c1 + c1_side / 2 + 1)
-via4_stack(c1_top, trunk_x[c1_top], y_c1 + c1_side / 2, True)
+x_c2a = 0.6
+x_c2b = x_c2a + c2_side + 1.2
+y_c2 = min(y for y in ys) - 0.1
+for name, x in (("C2a", x_c2a), ("C2b", x_c2b)):
+    place_cap(name, x, y_c2)
+box("topmetal1", x_c2a + c2_side - 1, y_c2, x_c2b + 1, y_c2 + c2_side)
+c2_edge = y_c2 + c2_side + 0.6
+
+x = trunk_x[c2_bottom]
+box("m5", x - 0.6, c2_edge - 1.0, x + 0.6, c2_edge + 1.0)
+via4_stack(c2_bottom, x, c2_edge + 0.4, False)
+x = trunk_x[c2_top]
+assert x + 1.0 < x_c2b + c2_side, "C2's top plate does not reach its trunk"
+box("topmetal1", x - 1.0, c2_edge - 3.0, x + 1.0, c2_edge + 2.4)
+via4_stack(c2_top, x, c2_edge + 1.6, True)
+
+# C1 over the right end of the rows on vl, clear of C2
+vl_tracks = [track_y[c1_top] for _, track_y in placed if c1_top in track_y]
+x_c1 = right_edge - c1_side - 1.0
+y_c1 = max(sum(vl_tracks) / len(vl_tracks) - c1_side / 2, c2_edge + 2.5)
+plate = place_cap("C1", x_c1, y_c1)
+x = trunk_x[c1_bottom]
+box("m5", x_c1 + c1_side - 1, y_c1 - 0.6, x + 0.6, y_c1 + 1.4)
+via4_stack(c1_bottom, x, y_c1 + 0.4, False)
+x = trunk_x[c1_top]
+box("topmetal1", plate.right - 2, y_c1 + c1_side / 2 - 1, x + 1.0, y_c1 + c1_side / 2 + 1)
+via4_stack(c1_top, x, y_c1 + c1_side / 2, True)
 
 for net, spans in trunk_span.items():
     box("m4", trunk_x[net] - 0.2, min(spans) - 0.3, trunk_x[net] + 0.2, max(spans) + 0.3)
@@ -352,11 +500,11 @@ for port in PORTS:
         box("m4pin", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
         top.shapes(layer["m4text"]).insert(pya.DText(port, x, y))
         continue
-    for terminals, tracks, _ in rows:
-        if port in tracks:
+    for terminals, track_y in placed:
+        if port in track_y:
             x = min(tx for name, tx, _ in terminals if name == port)
-            box("m2pin", x - 0.3, tracks[port] - 0.2, x + 0.3, tracks[port] + 0.2)
-            top.shapes(layer["m2text"]).insert(pya.DText(port, x, tracks[port]))
+            box("m2pin", x - 0.3, track_y[port] - TRACK_HALF, x + 0.3, track_y[port] + TRACK_HALF)
+            top.shapes(layer["m2text"]).insert(pya.DText(port, x, track_y[port]))
             break
     else:
         raise SystemExit(f"port {port} is on no wire")
@@ -364,4 +512,5 @@ for port in PORTS:
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 bounds = top.dbbox()
-print(f"{OUTPUT}: {bounds.width():.1f} x {bounds.height():.1f} um, {len(DEVICES)} devices")
+print(f"{OUTPUT}: {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.area():.0f} um2, "
+      f"{len(rows)} rows, {len(trunks)} trunks, {len(DEVICES)} devices")

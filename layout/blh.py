@@ -102,8 +102,9 @@ FIRST = [(None, "Rs")] + well("vss", fingers("Mo"))
 TOP_ROWS = [
     well("vdd", near_vl),
     well("vss", fingers("Mn1", "Mn2", "Mn3")) + well("vl", ["Mp"]),
-    well("vss", fingers("M3", "M5", "M4", "M6")),
 ] + [well("tail", row) for row in PAIR]
+TOP_ROWS[2] = well("vss", fingers("M3", "M5", "M4", "M6")) + TOP_ROWS[2]
+ALONE = [TOP_ROWS[1]]  # MP's row takes no filler, so that few wires pass vl
 # A unit of FILLER stays in one row, so that a chain is not split where it would need a trunk.
 half = len(idn) // 2
 FILLER = ([well("vss", idn[:half]), well("vss", idn[half:])]
@@ -112,8 +113,8 @@ FILLER = ([well("vss", idn[:half]), well("vss", idn[half:])]
           + [well("vdd", fingers("Mb1", "Mb2", "Mb3", "Mb4", "Mb5", "Mb6"))]
           + [well("vdd", [name]) for name in mix("Md1", "Mib", "Ma") + fingers("Mcb", "Mbias", "Mtail")])
 
-# Wires on ve take the lowest track of a channel and wires on vl the highest, and their trunks
-# stand apart, because ve swings by about 0.6 V on each pulse.
+# Wires on vl take the highest track of a channel and wires on ve the highest below them, and
+# their trunks stand apart, because ve swings by about 0.6 V on each pulse.
 LOWEST, HIGHEST = "ve", "vl"
 TRUNK_ORDER = ["vss", "vl", "vdd", "ve", "vf"]
 MERGED_WELLS = {"tail"}
@@ -274,7 +275,7 @@ def fill(right_edge, beside, left_edge):
             if end and width_of(head + end) > limit_of(index):
                 end = []
             taken = []
-            for unit in list(queue):
+            for unit in [] if end in ALONE else list(queue):
                 if width_of(head + flat(taken + [unit]) + end) <= limit_of(index):
                     taken.append(unit)
                     queue.remove(unit)
@@ -314,13 +315,13 @@ def channels(rows, shifts, right_edge):
                 ends.append(0.0)
             ends[index] = spans[net][1]
             tracks[net] = index
-        offset = 1 if LOWEST in spans else 0
-        tracks = {net: index + offset for net, index in tracks.items()}
-        if LOWEST in spans:
-            tracks[LOWEST] = 0
-        if HIGHEST in spans:
-            tracks[HIGHEST] = offset + len(ends)
-        count = max(MIN_TRACKS, offset + len(ends) + (HIGHEST in spans))
+        # A stub crosses every track below its own, so ve and vl go highest, each over an empty track.
+        count = len(ends)
+        for net in (LOWEST, HIGHEST):
+            if net in spans:
+                tracks[net] = count + (count > 0)
+                count = tracks[net] + 1
+        count = max(MIN_TRACKS, count)
         result.append((tracks, count))
     return result, trunks
 
@@ -368,11 +369,12 @@ c1_top, c1_bottom = DEVICES["C1"]["nodes"]
 assert DEVICES["C2b"]["nodes"] == [c2_top, c2_bottom], "C2's halves differ"
 CAP_NETS = {c2_top, c2_bottom, c1_top, c1_bottom}
 c2_right = 2 * c2_side + 2.4
+WIDTH = c2_right
 
 # The rows and trunks together span C2's width; the row edge follows the number of trunks.
 trunk_count = 16
 for _ in range(6):
-    right_edge = c2_right - 2.0 - trunk_count * TRUNK
+    right_edge = WIDTH - 2.0 - trunk_count * TRUNK
     rows, shifts, tracks, trunks, ys = plan(right_edge)
     if len(trunks) == trunk_count:
         break

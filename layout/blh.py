@@ -19,8 +19,8 @@ OUTPUT = os.path.join(ROOT, "build/layout/blh.gds")
 GAP = 0.7          # between fingers, pSD.b
 WELL_GAP = 6.0     # between wells on different nets
 TAP_EVERY = 36.0   # P+ run between well taps, LU.a allows 20 to the nearer one
-TRACK = 0.6        # Metal2 track pitch
-TRACK_HALF = 0.16  # half a track's width
+TRACK = 0.5        # Metal2 track pitch
+TRACK_HALF = 0.14  # half a track's width
 MIN_TRACKS = 1
 SHARE_GAP = 1.0    # between two nets on one track
 TRUNK = 0.8        # Metal4 trunk pitch
@@ -115,7 +115,7 @@ FILLER = ([well("vss", idn[:half]), well("vss", idn[half:])]
 
 # Wires on vl take the highest track of a channel and wires on ve the highest below them, and
 # their trunks stand apart, because ve swings by about 0.6 V on each pulse.
-LOWEST, HIGHEST = "ve", "vl"
+HIGH_TRACKS = ["ve", "vl"]
 TRUNK_ORDER = ["vss", "vl", "vdd", "ve", "vf"]
 MERGED_WELLS = {"tail"}
 
@@ -164,8 +164,8 @@ class Row:
         self.width = self.height = 0.0
         self.body = None
 
-    def place(self, cell, x, y, rotation=0):
-        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+    def place(self, cell, x, y):
+        trans = pya.DCplxTrans(1.0, 0, False, x, y)
         self.cells.append((cell, trans))
         return trans
 
@@ -305,7 +305,7 @@ def channels(rows, shifts, right_edge):
                 spans[net] = (spans[net][0], right_edge)
         ends, tracks = [], {}
         for net in sorted(spans, key=lambda item: spans[item]):
-            if net in (LOWEST, HIGHEST):
+            if net in HIGH_TRACKS:
                 continue
             for index, end in enumerate(ends):
                 if spans[net][0] > end + SHARE_GAP:
@@ -317,7 +317,7 @@ def channels(rows, shifts, right_edge):
             tracks[net] = index
         # A stub crosses every track below its own, so ve and vl go highest, each over an empty track.
         count = len(ends)
-        for net in (LOWEST, HIGHEST):
+        for net in HIGH_TRACKS:
             if net in spans:
                 tracks[net] = count + (count > 0)
                 count = tracks[net] + 1
@@ -339,7 +339,8 @@ def stack(rows, shifts, tracks):
             for other, lower in below:
                 if net == other and net in MERGED_WELLS:
                     continue
-                if item.left < lower.right + 3.5 and lower.left < item.right + 3.5:
+                reach = WELL_SPACE[False]
+                if item.left < lower.right + reach and lower.left < item.right + reach:
                     y = max(y, lower.top + WELL_SPACE[net == other] - item.bottom)
         ys.append(y)
         below = nwell_boxes(row, shift, y)
@@ -360,7 +361,7 @@ def plan(right_edge):
     raise SystemExit("the resistor does not fit beside the rows")
 
 
-# capacitors, placed first: C2 at the bottom under the rows
+# capacitors and the row edge
 
 c2_side = DEVICES["C2a"]["w"]
 c1_side = DEVICES["C1"]["w"]

@@ -348,6 +348,22 @@ def stack(rows, shifts, tracks):
     return ys
 
 
+def balance(ys):
+    """Same gap above the pair's upper row as below its lower row, so both devices see the same."""
+    first = len(ys) - len(PAIR)
+
+    # C1 reaches over the end of the lower dummy row and must stay off the active fingers.
+    lift = max(y_c1 + c1_side + 2.1 - ys[first + 1], 0.0)
+    for index in range(first + 1, len(ys)):
+        ys[index] += lift
+
+    below, above = ys[first + 1] - ys[first], ys[-1] - ys[-2]
+    if above < below:
+        ys[-1] += below - above
+    for index in range(first + 1, len(ys)):
+        ys[index] += max(above - below, 0.0)
+
+
 def plan(right_edge):
     probe = lay_row(FIRST)
     left_edge = probe.body.right + RS_GAP
@@ -356,6 +372,7 @@ def plan(right_edge):
         shifts = [0.0] + [right_edge - row.width for row in rows[1:]]
         tracks, trunks = channels(rows, shifts, right_edge + 100.0)
         ys = stack(rows, shifts, tracks)
+        balance(ys)
         if beside + 1 >= len(rows) or ys[beside + 1] - 1.5 >= probe.body.top + 0.5:
             return rows, shifts, tracks, trunks, ys
     raise SystemExit("the resistor does not fit beside the rows")
@@ -369,6 +386,9 @@ c2_top, c2_bottom = DEVICES["C2a"]["nodes"]
 c1_top, c1_bottom = DEVICES["C1"]["nodes"]
 assert DEVICES["C2b"]["nodes"] == [c2_top, c2_bottom], "C2's halves differ"
 CAP_NETS = {c2_top, c2_bottom, c1_top, c1_bottom}
+y_c2 = -0.1
+c2_edge = y_c2 + c2_side + 0.6
+y_c1 = y_c2 + c2_side + 1.8  # the two top plates 1.64 apart (TM1.b)
 c2_right = 2 * c2_side + 2.4
 WIDTH = c2_right
 
@@ -465,11 +485,9 @@ def via4_stack(net, x, y, top_metal):
 
 x_c2a = 0.6
 x_c2b = x_c2a + c2_side + 1.2
-y_c2 = min(y for y in ys) - 0.1
 for name, x in (("C2a", x_c2a), ("C2b", x_c2b)):
     place_cap(name, x, y_c2)
 box("topmetal1", x_c2a + c2_side - 1, y_c2, x_c2b + 1, y_c2 + c2_side)
-c2_edge = y_c2 + c2_side + 0.6
 
 x = trunk_x[c2_bottom]
 box("m5", x - 0.6, c2_edge - 1.0, x + 0.6, c2_edge + 1.0)
@@ -479,17 +497,15 @@ assert x + 1.0 < x_c2b + c2_side, "C2's top plate does not reach its trunk"
 box("topmetal1", x - 1.0, c2_edge - 3.0, x + 1.0, c2_edge + 2.4)
 via4_stack(c2_top, x, c2_edge + 1.6, True)
 
-# C1 over the right end of the rows on vl, clear of C2
-vl_tracks = [track_y[c1_top] for _, track_y in placed if c1_top in track_y]
+# C1 just over C2's edge at the trunks, its vl pad low to keep the vl trunk short
 x_c1 = right_edge - c1_side - 1.0
-y_c1 = max(sum(vl_tracks) / len(vl_tracks) - c1_side / 2, c2_edge + 2.5)
 plate = place_cap("C1", x_c1, y_c1)
 x = trunk_x[c1_bottom]
-box("m5", x_c1 + c1_side - 1, y_c1 - 0.6, x + 0.6, y_c1 + 1.4)
-via4_stack(c1_bottom, x, y_c1 + 0.4, False)
+box("m5", x_c1 + c1_side - 1, y_c1 + c1_side - 1.4, x + 0.6, y_c1 + c1_side + 0.6)
+via4_stack(c1_bottom, x, y_c1 + c1_side - 0.4, False)
 x = trunk_x[c1_top]
-box("topmetal1", plate.right - 2, y_c1 + c1_side / 2 - 1, x + 1.0, y_c1 + c1_side / 2 + 1)
-via4_stack(c1_top, x, y_c1 + c1_side / 2, True)
+box("topmetal1", plate.right - 2, y_c1 + 2.9, x + 1.0, y_c1 + 4.9)
+via4_stack(c1_top, x, y_c1 + 3.9, True)
 
 for net, spans in trunk_span.items():
     box("m4", trunk_x[net] - 0.2, min(spans) - 0.3, trunk_x[net] + 0.2, max(spans) + 0.3)

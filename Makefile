@@ -46,20 +46,28 @@ quiet-train:
 # name:corner:temp:vdd; the tt corners with skewed passives come from benches/crossings.toml
 CROSSINGS := ss_hot_low:ss_cold:70:1.08 ff_hot_low:ff_hot:70:1.08 ff_cold_high:ff_hot:0:1.32 \
 	tt_rc_slow:tt_rc_slow:27:1.2 tt_rc_fast:tt_rc_fast:27:1.2
-CROSSING_BENCHES := pulse loop csa_loop shaper_loop bias_startup startup
+CROSSING_LEAKAGE := pulse loop startup
+CROSSING_BLOCKS := csa_loop shaper_loop bias_startup
 JOBS ?= 4
 
+# The benches without a leakage source run once; csa_loop sets both leakages itself.
 crossings: setup layout
 	mkdir -p build/crossings
 	cat signoff/channel.toml benches/crossings.toml > build/crossings/channel.toml
 	@for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr ':' ' '); \
-	  echo "== $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_BENCHES) --corner $$2 --at temp=$$3 --at vdd=$$4 --at ileak=1n,10n"; \
-	  $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_BENCHES) --corner $$2 --at temp=$$3 --at vdd=$$4 \
-	    --at ileak=1n,10n --out build/crossings/$$1 -j $(JOBS) > build/crossings/$$1.log 2>&1; \
-	  tail -n 25 build/crossings/$$1.log; \
+	  echo "== $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_LEAKAGE) --corner $$2 --at temp=$$3 --at vdd=$$4 --at ileak=1n,10n"; \
+	  $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_LEAKAGE) --corner $$2 --at temp=$$3 --at vdd=$$4 \
+	    --at ileak=1n,10n --out build/crossings/$$1_leakage -j $(JOBS) > build/crossings/$$1_leakage.log 2>&1; \
+	  tail -n 8 build/crossings/$$1_leakage.log; \
+	  echo "== $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_BLOCKS) --corner $$2 --at temp=$$3 --at vdd=$$4"; \
+	  $(SIGNOFF) sim build/crossings/channel.toml $(CROSSING_BLOCKS) --corner $$2 --at temp=$$3 --at vdd=$$4 \
+	    --out build/crossings/$$1_blocks -j $(JOBS) > build/crossings/$$1_blocks.log 2>&1; \
+	  tail -n 8 build/crossings/$$1_blocks.log; \
 	done
-	$(PYTHON) -m measure.crossings build/crossings $(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))) > doc/crossings_table.rst
+	$(PYTHON) -m measure.crossings build/crossings \
+	  $(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))_leakage $(firstword $(subst :, ,$(crossing)))_blocks) \
+	  > doc/crossings_table.rst
 
 # the train with the shaper's resistors scaled for about 500 ns peaking, outside CI
 SLOW_FACTOR ?= 1.37

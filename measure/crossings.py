@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure.waves import MeasureError, read_values
+from measure.waves import VALUE_LINE, MeasureError
 
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
@@ -28,8 +28,28 @@ def row_table(path):
     return rows
 
 
+def log_figures(path):
+    """Every 'name = number' line of a measurement's log, as {name: [values]}; a name may repeat."""
+    figures = {}
+    with open(path) as text:
+        for line in text:
+            if line.startswith("measurement failed"):
+                raise MeasureError(f"{path}: {line.strip()}")
+            match = VALUE_LINE.match(line)
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"{path}: {match.group(1)} is not a number: {match.group(2)}") from error
+            figures.setdefault(match.group(1), []).append(value)
+    if not figures:
+        raise MeasureError(f"{path}: no figures")
+    return figures
+
+
 def run_figures(folder):
-    """Every figure that each run's measurement printed, as {bench/run: {name: value}}."""
+    """Every figure that each run's measurement printed, as {bench run: {name: [values]}}."""
     figures = {}
     for bench in sorted(os.listdir(folder)):
         bench_folder = os.path.join(folder, bench)
@@ -39,11 +59,7 @@ def run_figures(folder):
             log = os.path.join(bench_folder, run, "post.log")
             if not os.path.isfile(log):
                 raise MeasureError(f"{log}: no such file, so the run did not finish")
-            with open(log) as text:
-                names = [line.split("=")[0].strip() for line in text if "=" in line and not line.startswith("measurement failed")]
-            if not names:
-                raise MeasureError(f"{log}: no figures")
-            figures[f"{bench} {run}"] = read_values(log, sorted(set(names)))
+            figures[f"{bench} {run}"] = log_figures(log)
     return figures
 
 
@@ -63,7 +79,8 @@ def crossing_section(name, folder):
                            [[row["Row"], row["Limit"], f"{row['Worst']} {row['Unit']}", row["Where"], row["Status"]] for row in rows]))
     figures = run_figures(spec)
     parts.append(rst_table("Every printed figure", ["Run", "Figures"],
-                           [[run, ", ".join(f"{key} {value:.4g}" for key, value in values.items())] for run, values in figures.items()]))
+                           [[run, ", ".join(f"{key} {' and '.join(f'{value:.4g}' for value in numbers)}" for key, numbers in values.items())]
+                            for run, values in figures.items()]))
     return "\n".join(parts)
 
 

@@ -43,7 +43,7 @@ def read_table(path, columns):
 
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
-_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def read_values(path, names):
@@ -53,7 +53,7 @@ def read_values(path, names):
     found = {}
     with open(path, errors="replace") as log:
         for line in log:
-            match = _VALUE.match(line)
+            match = VALUE_LINE.match(line)
             if match and match.group(1) in names:
                 try:
                     value = float(match.group(2))

@@ -36,11 +36,26 @@ def test_short_line_fails(tmp_path):
         crossings.crossing_section("hot", crossing(tmp_path, table=TABLE.replace("| deg |", "|")))
 
 
+def test_failed_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="measurement failed"):
+        crossings.crossing_section("hot", crossing(tmp_path, log="measurement failed: no file\n"))
+
+
 def test_run_without_figures_fails(tmp_path):
     with pytest.raises(MeasureError, match="no figures"):
-        crossings.crossing_section("hot", crossing(tmp_path, log="measurement failed: no file\n"))
+        crossings.crossing_section("hot", crossing(tmp_path, log="ngspice done\n"))
 
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         crossings.crossing_section("cold", str(tmp_path / "cold"))
+
+
+def test_repeated_names_are_kept(tmp_path):
+    text = crossings.crossing_section("hot", crossing(tmp_path, log="pm_deg = 79.6\npm_deg = 66.2\n"))
+    assert "pm_deg 79.6 and 66.2" in text
+
+
+def test_unparsed_number_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not a number"):
+        crossings.crossing_section("hot", crossing(tmp_path, log="pm_deg = 7o.1\n"))

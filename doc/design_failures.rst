@@ -222,6 +222,22 @@ Train shift over 8 mV at ss_cold
    copies of the train deck, and moved the shift by 0.3 mV and by nothing, so neither was
    kept.
 
+Slow residue of the pulse tail over 0.5 mV
+   The plan holds the tail 1.85 µs after the charge, less the ideal CR-RC² tail of the built
+   time constants (scaled to the measured peak and shifted onto it), to 0.5 mV. In the CI run
+   of commit 288788d it is 0.86 mV at ss_cold_rc_fast with 1 nA, 0.74 and 0.67 mV at ff_hot
+   with 1 and 10 nA and 0.59 mV at tt with 1 nA, and at most 0.49 mV elsewhere. It is the
+   CSA's late share, which A sets. Three attempts are recorded. Raising A from 1490 to 1660
+   took it from 1.05 to 0.77 mV at ff_hot with 1 nA. A faster filter (100 kOhm) on the load's
+   gate made it 0.24 mV worse. Cpz 3 % over N Cf took 0.6 mV off, but the plan sets Cpz to
+   N Cf exactly, so it was not kept. With the first drawing of the holder the residue was
+   negative everywhere (−0.4 to −2.3 mV, run ``m2_pulse``). That drawing coupled ve by 9.5 fF
+   into Mo's source and 6.6 fF into vl, and its tail at ss_cold with 1 nA was 0.43 mV against
+   1.88 mV with the schematic holder. The second drawing keeps ve 1.8 fF from vl and clear of
+   Mo's source, and the residue is again the CSA's own. Which of the two couplings pulled the
+   tail down was not run apart. The shift, which the residue feeds, is met
+   with at most 3.3 mV at the corners where the residue is over budget.
+
 Probes of the holder under extraction
    Once the holder ran extracted, a probe of v(xdut.xcore.xblh.xbuffer.vl) found no vector.
    The extracted cell is flat, so vl and vf are now ports of blh_buffer and the benches probe

@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan of the channel (Channel architecture) was reviewed by hand calculation before any
-circuit was drawn, and a second reading of the plan and the specification added the
-start-up case at the end of the table. Each finding is kept here with its failing case, its severity, the fix, and the
-run that covers it. Figures come from the schematic unless a row says otherwise. A run named
+circuit was drawn. Findings 8 to 12 come from the review of the first landing, by runs outside
+CI at the ends of the leakage and temperature ranges and at the skews of passives against
+transistors, and a second reading of the plan and the specification added the start-up case
+at the end of the table. Each finding is kept here with its failing case, its severity, the
+fix, and the run that covers it. Figures of the CI run of commit 288788d come from the
+channel with the extracted holder and the other blocks schematic (csa_loop, shaper_loop and
+bias_startup hold no holder), and older figures from the schematic. A run named
 as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
 
 .. list-table::
@@ -22,18 +26,25 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - With τ = 236 ns and Gd = 30 the shift is 8.4 to 8.6 mV at ss_cold, against 0.7 mV
        planned, because MP pulls vl down only while out is below V_BL.
      - blocks shift
-     - τ cut to 175 ns (163 ns in the shaper as built), Gd raised to about 300 with a
-       cascoded load, the shift budgeted with the tail formula.
-     - train in the CI run of commit fad2432: shift −4.0, −6.6 and −6.1 mV at tt, ss_cold
-       and ff_hot. Before the last pulses the baseline stands 2.5, 3.3 and 2.1 mV below its
-       quiet level. The run with the shaper slowed to 500 ns is pending.
+     - τ cut to 175 ns (153 ns in the shaper as built, because the CSA's rise adds to the
+       peaking), Gd raised with a cascoded load (about 150 since finding 12), the shift
+       budgeted with the tail formula.
+     - train in the CI run of commit 288788d: shift −4.5, −6.9 and −3.1 mV at tt, ss_cold
+       and ff_hot with 1 nA, −2.4 to −6.9 mV over all five corners and both leakages, with
+       the single pulse's tail at 1.85 µs 0.8 to 2.6 mV. ``make train-500ns`` on the same
+       circuits (the shaper's resistors 1.37 times longer, 492 ns peaking at tt): shift
+       −10.1, −17.9 and −5.7 mV with tails of 4.6, 12.9 and 1.7 mV. The shift follows
+       −(tail + 2.3 to 5.5 mV) in both, so the tail at the next pulse is the lever, as the
+       finding says.
    * - 2
      - The peaking budget left out the CSA rise time.
      - τc = C_in·C_L/(gm·Cf) of 27 to 80 ns put the peak at 436 to 478 ns at tt.
      - blocks peaking_corners
      - τ reduced, input gm at or above 2 mS.
-     - pulse in the same run prints the CSA's 10 to 90 % rise with 6 pF at its input: 57, 59
-       and 43 ns. Peaking is 395, 478 and 346 ns.
+     - pulse in the CI run of commit 288788d prints the CSA's 10 to 90 % rise with 6 pF at
+       its input: 74 to 90 ns at 1 nA and 37 to 48 ns at 10 nA, where the reset's faster
+       decay shortens it. Peaking is 391 ns at tt and 321 to 476 ns over the five corners
+       and both leakages.
    * - 3
      - R1 carried about 1 µA of DC into vg, which only Mo could sink.
      - Stage 1 at 0.70 V and vg at 0.30 V put 1.03 µA through R1.
@@ -76,18 +87,77 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - Train from the operating point with only out saved, mismatch from the operating
        point, start-up with a 0.5 µs step limit, faults on short benches.
      - train@tt took 113 CPU seconds (110 at ss_cold, 115 at ff_hot) at commit 6192325,
-       after its step limit was raised from 5 to 25 ns. The whole CI run of commit fad2432
-       took 131 s on eight cores and 15 CPU minutes, the planted fault included. The
-       timing on two cores is pending.
+       after its step limit was raised from 5 to 25 ns. The whole CI run of commit 288788d
+       took 565 s on eight cores and 69.5 CPU minutes, both configurations and the planted
+       faults included, over the plan's 60 (signoff/pending). The ten trains take about
+       19 CPU minutes. A 50 ns step limit would save a quarter of that but read the shift
+       0.2 mV less negative at ss_cold and tt, so it was not taken. CI runs on eight cores,
+       so no two-core timing is kept.
    * - 8
+     - The CSA output had no headroom budget at the top.
+     - At ff, 70 C and 10 nA the output rested 151 mV under VDD and a 10 fC pulse took its
+       load into triode. Gain was 12.2 mV/fC at ff_hot_rc_slow with 10 nA.
+     - blocks gain and shift
+     - Cf 200 fF with Cpz = N Cf = 2 pF (half the step), the input device in moderate
+       inversion (Vsg 0.376 V at ff and 70 C) and a weak-inversion load (Vsd,sat 132 mV).
+     - pulse in the CI run of commit 288788d prints headroom_mv, the supply less the top of
+       csa_out less the load's vdss at rest: 58.0 mV at least, at ff_hot_rc_slow with 10 nA,
+       62.7 mV at ff_hot with 10 nA, 139 to 260 mV elsewhere. Gain is 18.4 to 23.2 mV/fC.
+   * - 9
+     - The pole-zero match took the CSA's open-loop gain as fixed.
+     - Eleven Cpz units matched only at A of about 780, and at A of about 100 (ff, 70 C,
+       10 nA) 38 % of N Q reached vg late.
+     - blocks gain and shift
+     - Cpz exactly N Cf, A raised with a longer fold sink, a 12.5 µA output branch and a
+       longer cascode.
+     - csa_loop in the same run prints A at 1 and 10 nA: 1240 to 1878 over the corners.
+       It is 1240 at ff_hot_rc_slow with 10 nA and 1166 at the ff, 70 C, 1.08 V crossing,
+       under the plan's 1300, which stays in signoff/pending. The gain and shift rows are
+       met there.
+   * - 10
+     - The rate-shift budget took the tail as the ideal CR-RC².
+     - The shift was −(p(1.85 µs) + 1.0 to 3.4 mV) over six runs, and slow passives alone
+       leave 2.6 mV of ideal tail.
+     - risks shift
+     - The slow residue (tail less the ideal tail of the built time constants) budgeted at
+       0.5 mV; the model must explain the rest.
+     - pulse in the same run prints tail_mv and residue_mv at every corner and leakage:
+       the residue is over 0.5 mV at tt (0.59 mV, 1 nA), ff_hot (0.74 and 0.67 mV) and
+       ss_cold_rc_fast (0.86 mV, 1 nA), which stays in signoff/pending, and at most
+       0.49 mV elsewhere. The shift is −2.4 to
+       −6.9 mV, worst at ss_cold with 1 nA, where the tail is 1.9 mV. The model is not
+       built yet.
+   * - 11
+     - Passives against transistors were not budgeted.
+     - Fast devices with slow passives at 70 C and 1.08 V gave gain 12.2 mV/fC, peaking
+       594 ns, shift −18.5 mV and a loop margin of 51.2°.
+     - blocks gain, peaking_corners, shift, loop_margin
+     - Two locked skew corners, peaking centred on the RC spread (the shaper's resistors
+       6.5 % shorter), the CSA of finding 8, the loop of finding 12.
+     - Every row at the two skew corners in the same run. At ff_hot_rc_slow gain is 18.4
+       mV/fC (budget 16.5), peaking 471 ns (budget 480), shift −6.8 mV and the loop
+       margin 60.9°. At ss_cold_rc_fast peaking is 322 ns (budget 320) and gain 23.2 mV/fC.
+   * - 12
+     - The loop model missed about 15° at ff_hot.
+     - τ2 = 3.3 ms and G = 204 predicted 73° against 57.4° measured.
+     - risks loop_margin
+     - The lag was found before the margin was trimmed: at 70 C the Idn mirror's diode stack
+       works in triode and Idn is 233 pA at ff_hot against 90 pA at tt, so τ2 is about
+       1.1 ms. Leakage on vl and vf is at most 4 % of Idn. Gd was brought to about 150 with
+       shorter cascodes, which holds G between 124 and 174.
+     - oppoint@ff_hot with --schematic prints idp_na, idn_pa, idn_ref_pa, imn_pa,
+       vl_leak_pa and vf_leak_pa. loop in the same CI run: margin 60.9 to 80.7° with G 124
+       to 174 at every corner and leakage, least at ff_hot_rc_slow with 10 nA.
+   * - 13
      - The start-up row could pass while the output is stuck at the lower rail.
      - If power-up leaves vf at 0.60 V, out sits at vss for about 16 ms and settles after
        about 33 ms. Measured against out at 3 ms, a flat rail reads as settled.
      - blocks settling
      - settle_ms is measured against the operating point of out at the same corner, supply
        and leakage, and the bench fails when out ends more than 2 mV from it.
-     - startup in the CI run of commit fad2432: 0.09 to 0.50 ms over the corners and both
-       supply ends. The planted fault c2_to_supply, C2 returned to vdd, leaves out 262 mV
-       below its operating point at 3 ms. The bench reads that as a settling time of 3 ms
-       and fails, and the CI run's fault check passes. A stuck rail is a test case of
+     - startup in the CI run of commit 288788d: 0.11 to 0.31 ms over the five corners, both
+       supply ends and both leakages. The planted fault c2_to_supply, both halves of C2
+       returned to vdd, leaves out 226 to 272 mV below its operating point at 3 ms in 15 of
+       the 20 runs of its fault check, and 3 to 13.5 mV above it in 4 more. The bench reads
+       those as a settling time of 3 ms and fails, and the CI run's fault check passes. A stuck rail is a test case of
        tests/test_startup.py.

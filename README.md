@@ -26,30 +26,55 @@ discharges C2 at most at Idn/C2, so fast pulses barely move the baseline while s
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of commit fad2432
-(`signoff run signoff/channel.toml` on a fresh clone, last line SIGNOFF OPEN). The holder is
-not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The figures below come from the CI run of commit 288788d (`bash .ci/run` on a fresh clone,
+with `signoff run` on signoff/channel.toml ending SIGNOFF OPEN and on signoff/blh.toml ending
+SIGNOFF PASS). Each row gives the worst figure over the five locked corners (tt, ss_cold,
+ff_hot, ff_hot_rc_slow and ss_cold_rc_fast) and, where the row runs at both, 1 and 10 nA of
+leakage, and the range of all its figures. Every bench that holds the holder (pulse, train,
+leakage, mismatch, loop, startup, noise and power) runs its netlist extracted from the
+layout, with the other blocks schematic. csa_loop, shaper_loop and bias_startup hold no
+holder and are schematic. The offset row of the holder alone and its area come from the
+extracted holder. No figure comes from the model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
+| Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Charge gain at the peak (mV/fC) | 15 to 25 | 20.6 | 19.0 | 18.5 |
-| Peaking time (ns) | 360 to 440 at tt, 300 to 500 | 395 | 478 | 346 |
-| Baseline shift after 256 pulses of 10 fC at 500 kHz (mV) | ±8 | −4.0 | −6.6 | −6.1 |
-| Baseline change, leakage 1 to 10 nA (mV) | ±3 | 0.41 | 0.39 | 0.61 |
-| Baseline about V_BL, mean ± 3σ of 30 samples (mV) | ±30 | | −2.5 to 2.8 | |
-| Least distance of out, ve, vl, vf from a rail, 30 samples (mV) | at least 50 | | 298.6 | |
-| Phase margin of the baseline loop (deg) | at least 55 | 62.9 | 62.7 | 57.4 |
-| Loop gain G, and its crossover (kHz) | | 296, 14.9 | 330, 11.5 | 204, 24.7 |
-| Baseline settling after power-up, 1.08 and 1.32 V (ms) | at most 1 | 0.14, 0.26 | 0.49, 0.50 | 0.09, 0.09 |
-| Phase margin of the CSA with 6 pF (deg) | at least 60 | 110.5 | 111.7 | 111.1 |
-| Least phase margin of the shaper stages (deg) | at least 60 | 67.6 | 72.0 | 64.2 |
-| Bias start-up after the supply ramp, 1.08 and 1.32 V (µs) | at most 50 | 27.7, 26.2 | 39.2, 37.5 | 15.0, 14.4 |
-| ENC at 6 pF and 1 nA, from .noise (e rms) | at most 400 | 291 | | |
-| Power, bias included (µW) | at most 400 | 360 | | |
-| Model against transistors, shift (mV) | at most 2 | not built | not built | not built |
+| Charge gain at the peak (mV/fC) | 15 to 25 | 23.2 | ss_cold_rc_fast, 10 nA | 18.4 to 23.2 |
+| Peaking time at tt (ns) | 360 to 440 | 391 | tt | |
+| Peaking time (ns) | 300 to 500 | 321 | ff_hot, 1 nA | 321 to 476 |
+| Baseline shift after 256 pulses of 10 fC at 500 kHz (mV) | ±8 | −6.9 | ss_cold, 1 nA | −6.9 to −2.4 |
+| Baseline change, leakage 1 to 10 nA (mV) | ±3 | 0.80 | ss_cold | 0.59 to 0.80 |
+| Baseline about V_BL, mean ± 3σ of 30 samples (mV) | ±30 | 3.9 | ss_cold | −3.7 to 3.9 |
+| Least distance of out, ve, vl, vf from a rail, 30 samples (mV) | at least 50 | 298 | ss_cold | 298 to 303 |
+| Phase margin of the baseline loop (deg) | at least 55 | 60.9 | ff_hot_rc_slow, 10 nA | 60.9 to 80.7 |
+| Baseline settling after power-up, 1.08 and 1.32 V (ms) | at most 1 | 0.31 | ss_cold, 1 nA, 1.08 V | 0.11 to 0.31 |
+| Phase margin of the CSA with 6 pF, 1 and 10 nA (deg) | at least 60 | 115.8 | ff_hot, 10 nA | 115.8 to 121.8 |
+| Least phase margin of the shaper stages (deg) | at least 60 | 62.4 | ff_hot_rc_slow | 62.4 to 101.7 |
+| Bias start-up after the supply ramp, 1.08 and 1.32 V (µs) | at most 50 | 39.2 | ss_cold, 1.08 V | 14.4 to 39.2 |
+| ENC at 6 pF and 1 nA, from .noise (e rms) | at most 400 | 354 | tt | |
+| Power, bias included (µW) | at most 400 | 378 | tt | |
+| Holder alone, level about V_BL, mean ± 3σ of 30 samples (mV) | ±30 | 4.5 | ss_cold | −3.5 to 4.5 |
+| Model against transistors, shift (mV) | at most 2 | not built | | |
 
-The ENC is an estimate from .noise, because ngspice's devices are silent in a transient. Open items,
-the model among them, are listed in signoff/pending.
+The holder's drawn area is 11,996 µm² (118.4 by 101.3 µm), and its extraction adds 1,178 fF
+of wiring. The ENC is an estimate from .noise, because ngspice's devices are silent in a
+transient.
+
+The plan's budgets that protect these rows are printed by the same benches:
+
+| Budget | Plan | Worst | Where |
+|---|---|---|---|
+| CSA headroom at the top of a 10 fC pulse (mV) | at least 50 | 58.0 | ff_hot_rc_slow, 10 nA |
+| CSA open-loop gain A, Cf = 200 fF | at least 1300 | 1240 | ff_hot_rc_slow, 10 nA |
+| Slow residue of the pulse tail at 1.85 µs (mV) | at most 0.5 | 0.86 | ss_cold_rc_fast, 1 nA |
+| Loop gain G | 100 to 300 | 124 and 174 | ss_cold, 1 nA, and tt, 10 nA |
+| Peaking at ff_hot_rc_slow and ss_cold_rc_fast (ns) | at most 480, at least 320 | 471 and 322 | 10 and 1 nA |
+| Gain at ff_hot_rc_slow (mV/fC) | at least 16.5 | 18.4 | 1 nA |
+
+A and the residue miss their budgets and stand in signoff/pending, which lists every open
+item, the model among them. Every row that applies also holds at the crossings of the ranges
+outside CI (doc/crossings.rst), and the train with the shaper slowed to about 500 ns peaking
+(`make train-500ns`) shifts by −10.1 mV at tt and −17.9 mV at ss_cold, which shows how the
+pulse tail sets the shift (doc/design_review.rst, finding 1).
 
 ## Blocks
 
@@ -59,7 +84,7 @@ the model among them, are listed in signoff/pending.
 | csa | circuits/csa.spice | in out pz vdd vss ibias |
 | shaper | circuits/shaper.spice | vg out vbl vgref vdd vss ibias v1 feedback1 feedback2 |
 | bias | circuits/bias.spice | vdd vss ib_csa ib_shp ib_amp ib_buf vgref |
-| blh | circuits/blh.spice (blh_amp.spice, blh_buffer.spice) | out vbl fb vdd vss ibamp ibbuf |
+| blh | circuits/blh.spice (blh_amp.spice, blh_buffer.spice), drawn by layout/blh.py | out vbl fb vdd vss ibamp ibbuf |
 
 The shaper's stage loops close in the channel (feedback1 to v1, feedback2 to out), so that a
 testbench can open them. `channel_core` has the holder's input as its own port for the same
@@ -72,19 +97,48 @@ Two commands do the set-up on a fresh machine, once the tools below are on the P
 | Command | What it does |
 |---|---|
 | `make sim` | the pulse bench at the typical corner, printing gain and peaking time |
-| `make test` | the measurement tests (pytest), then `signoff run` whole on each configuration in signoff/, then the open items in signoff/pending |
+| `make test` | the measurement tests (pytest), the holder's layout, then `signoff run` whole on each configuration in signoff/, then the open items in signoff/pending |
 
-The project needs these tools: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this machine. Only a
+The project needs these tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with NumPy and pytest, KLayout with a Python that has its module (`$PYTHON_EXE`),
+Magic and Netgen (which signoff runs for LVS and extraction), and `signoff`, the sign-off
+command of this machine. Only a
 last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in
 signoff/pending, which CI prints. `make setup` installs NumPy and pytest with pip where they
 are missing, and `make sim` and `make test` call it first. `.ci/run` installs what it uses
 and calls `make test`.
 
-`make quiet-train` runs the train at ss_cold with no charge, the holder's own drift. The
-whole CI run of commit fad2432 took 131 s on eight cores and 15 CPU minutes.
+Other targets, run outside CI:
 
-## Layout of the repository
+| Command | What it does |
+|---|---|
+| `make layout` | build/layout/blh.gds from layout/blh.py and the holder's netlists |
+| `make layout-picture` | doc/blh_layout.png from that GDS |
+| `make crossings` | each block's shortest benches at the five crossings, and doc/crossings_table.rst |
+| `make train-500ns` | pulse and train at tt, ss_cold and ff_hot with the shaper's resistors 1.37 times longer |
+| `make quiet-train` | the train at ss_cold with no charge, the holder's own drift |
+
+The oppoint bench has no row. It prints the holder's device currents (Idp, Idn, leakage on
+vl and vf) and needs `--schematic`, because signoff renumbers the devices of the extracted
+holder. The whole CI run of commit 288788d took 565 s on eight cores and 69.5 CPU minutes.
+
+## Layout
+
+The holder (blh) is drawn by one KLayout script from the kit's PCells, reading every size and
+finger count from circuits/blh_amp.spice and circuits/blh_buffer.spice. The input pair is a
+2×2 common centroid (M1a M2a over M2b M1b) in a ring of dummies on its own well, the mirrors
+that set Idp, Idn and Ib are interdigitated, and C1 and the two halves of C2 are cap_cmim,
+with the device rows over C2. The script draws straight Metal2 tracks and Metal4 trunks
+itself and labels every port on metal. ve and vl keep to the highest tracks of their channels
+with an empty track beside them, because ve swings by about 0.6 V on each pulse and couples
+into vl. signoff/blh.toml checks DRC and LVS, prints the area, and runs the offset bench on
+the extracted holder. A planted slip in the floorplan (tests/faults/pair_finger_twice.patch)
+must fail LVS.
+
+![Holder layout](doc/blh_layout.png)
+
+
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -92,5 +146,6 @@ whole CI run of commit fad2432 took 131 s on eight cores and 15 CPU minutes.
 | benches/ | plain ngspice testbenches, one for each bench of signoff/channel.toml |
 | measure/ | the measurements that the benches run after ngspice (Python) |
 | tests/ | pytest tests of the measurements, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, its locked limits, and the pending list |
-| doc/ | the design review (design_review.rst) and the notes on design failures (design_failures.rst) |
+| signoff/ | the sign-off configurations of the channel and the holder, their locked limits, and the pending list |
+| layout/ | the holder's layout script |
+| doc/ | the design review (design_review.rst), the notes on design failures (design_failures.rst), the crossing runs (crossings.rst) and the layout picture |

@@ -164,35 +164,41 @@ def test_csa_gain_file_garbled_or_missing_fails(tmp_path):
         loop.csa_gain_measure(str(tmp_path / "csa_gain_10n.txt"))
 
 
-def test_shaper_file_keeps_stage_order(tmp_path):
+def shaper_file(tmp_path, stages):
+    """A shaper_loop table whose stages have the given loop gains, in that order."""
     frequency = np.logspace(3, 9, 601)
-    slow = two_pole(frequency, 300, 1e-5, 2e-8)
-    fast = two_pole(frequency, 300, 1e-5, 2e-10)
     columns = []
-    for true in (slow, fast):
+    for stage in stages:
+        true = stage(frequency)
         voltage = true * 2 + 1
         current = true * 2 + 1
         for part in (voltage.real, voltage.imag, current.real, current.imag):
             columns += [frequency, part]
     np.savetxt(tmp_path / "shaper_loop.txt", np.column_stack(columns))
-    margins = loop.shaper_measure(str(tmp_path / "shaper_loop.txt"))
+    return frequency, str(tmp_path / "shaper_loop.txt")
+
+
+def slow_stage(frequency):
+    return two_pole(frequency, 300, 1e-5, 2e-8)
+
+
+def fast_stage(frequency):
+    return two_pole(frequency, 300, 1e-5, 2e-10)
+
+
+def test_shaper_file_keeps_stage_order(tmp_path):
+    frequency, path = shaper_file(tmp_path, (slow_stage, fast_stage))
+    slow, fast = slow_stage(frequency), fast_stage(frequency)
+    margins = loop.shaper_measure(path)
     assert margins[0] == pytest.approx(loop.margin(frequency, slow)[0], abs=0.1)
     assert margins[1] == pytest.approx(loop.margin(frequency, fast)[0], abs=0.1)
     assert margins[0] < margins[1]
 
 
 def test_shaper_file_in_the_other_order(tmp_path):
-    frequency = np.logspace(3, 9, 601)
-    slow = two_pole(frequency, 300, 1e-5, 2e-8)
-    fast = two_pole(frequency, 300, 1e-5, 2e-10)
-    columns = []
-    for true in (fast, slow):
-        voltage = true * 2 + 1
-        current = true * 2 + 1
-        for part in (voltage.real, voltage.imag, current.real, current.imag):
-            columns += [frequency, part]
-    np.savetxt(tmp_path / "shaper_loop.txt", np.column_stack(columns))
-    margins = loop.shaper_measure(str(tmp_path / "shaper_loop.txt"))
+    frequency, path = shaper_file(tmp_path, (fast_stage, slow_stage))
+    slow = slow_stage(frequency)
+    margins = loop.shaper_measure(path)
     assert margins[0] > margins[1]
     assert margins[1] == pytest.approx(loop.margin(frequency, slow)[0], abs=0.1)
 

@@ -89,7 +89,8 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - train@tt took 113 CPU seconds (110 at ss_cold, 115 at ff_hot) at commit 6192325,
        after its step limit was raised from 5 to 25 ns. The whole CI run of commit 288788d
        took 565 s on eight cores and 69.5 CPU minutes, both configurations and the planted
-       faults included, over the plan's 60 (signoff/pending). The ten trains take about
+       faults included, over the plan's 60 (signoff/pending). A second run of the same
+       circuits, commit a760a07, gave the same figures in 702 s and 85.5 CPU minutes. The ten trains take about
        19 CPU minutes. A 50 ns step limit would save a quarter of that but read the shift
        0.2 mV less negative at ss_cold and tt, so it was not taken. CI runs on eight cores,
        so no two-core timing is kept.

@@ -120,7 +120,8 @@ Other targets, run outside CI:
 
 The oppoint bench has no row. It prints the holder's device currents (Idp, Idn, leakage on
 vl and vf) and needs `--schematic`, because signoff renumbers the devices of the extracted
-holder. The whole CI run of commit 288788d took 565 s on eight cores and 69.5 CPU minutes.
+holder. The whole CI run of commit 288788d took 565 s on eight cores and 69.5 CPU minutes,
+and a second run of the same circuits (commit a760a07) 702 s and 85.5 CPU minutes.
 
 ## Layout
 

@@ -37,7 +37,8 @@ let idp_na = 1e9 * @n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[ids]
 let idn_pa = 1e12 * @n.xdut.xcore.xblh.xbuffer.xmidn1.nsg13_lv_nmos[ids]
 let idn_ref_pa = 1e12 * @n.xdut.xcore.xblh.xbuffer.xmdn1.nsg13_lv_nmos[ids]
 let imn_pa = 1e12 * @n.xdut.xcore.xblh.xbuffer.xmn3.nsg13_lv_nmos[ids]
-let vl_junction = abs(@n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[ijd])
+* MP's well is vl and its drain vss, so its drain junction leaks from vl too.
+let vl_junction = abs(@n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[ijd]) + abs(@n.xdut.xcore.xblh.xbuffer.xmp.nsg13_lv_pmos[ijd])
 let vl_gate = abs(@n.xdut.xcore.xblh.xbuffer.xmidp.nsg13_lv_pmos[igd]) + abs(@n.xdut.xcore.xblh.xbuffer.xmp.nsg13_lv_pmos[igs])
 let vl_gate = vl_gate + abs(@n.xdut.xcore.xblh.xbuffer.xmn1.nsg13_lv_nmos[igs] + @n.xdut.xcore.xblh.xbuffer.xmn1.nsg13_lv_nmos[igd] + @n.xdut.xcore.xblh.xbuffer.xmn1.nsg13_lv_nmos[igb])
 let vl_gate = vl_gate + abs(@n.xdut.xcore.xblh.xbuffer.xmn2.nsg13_lv_nmos[igs] + @n.xdut.xcore.xblh.xbuffer.xmn2.nsg13_lv_nmos[igd] + @n.xdut.xcore.xblh.xbuffer.xmn2.nsg13_lv_nmos[igb])

@@ -144,10 +144,11 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - risks loop_margin
      - The lag was found before the margin was trimmed: at 70 C the Idn mirror's diode stack
        works in triode and Idn is 233 pA at ff_hot against 90 pA at tt, so τ2 is about
-       1.1 ms. Leakage on vl and vf is at most 4 % of Idn. Gd was brought to about 150 with
-       shorter cascodes, which holds G between 124 and 174.
-     - oppoint@ff_hot with --schematic prints idp_na, idn_pa, idn_ref_pa, imn_pa,
-       vl_leak_pa and vf_leak_pa. loop in the same CI run: margin 60.9 to 80.7° with G 124
+       1.1 ms. Leakage is 8 pA on vf (3.4 % of Idn) and 9 pA on vl (0.4 % of Idp). Gd was
+       brought to about 150 with shorter cascodes, which holds G between 124 and 174.
+     - oppoint@ff_hot with --schematic at commit 336e7a8, with MP's drain junction added to
+       vl's leakage, prints idp_na 2.25, idn_pa 233, idn_ref_pa 125, imn_pa 242, vl_leak_pa
+       9.2 and vf_leak_pa 8.0. loop in the same CI run: margin 60.9 to 80.7° with G 124
        to 174 at every corner and leakage, least at ff_hot_rc_slow with 10 nA.
    * - 13
      - The start-up row could pass while the output is stuck at the lower rail.

@@ -1,0 +1,23 @@
+* model bench: the holder's error amplifier, ve against out at the rest point
+.param vbl=0.30 out_rest=0.3
+
+Vdd vdd 0 dc {vdd}
+Xbias vdd 0 ib_csa_load ib_shp_load ib_amp ib_buf vgref bias
+.include bias_loads.inc
+
+Xblh sense vbl fb vdd 0 ib_amp ib_buf blh
+Vbl vbl_source 0 dc {vbl}
+Rbl vbl_source vbl 1k
+Vsense sense 0 dc {out_rest} ac 1
+Evg vg 0 vgref 0 1
+Vfb vg fb dc 0
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+op
+print v(xblh.ve)
+ac dec 40 1k 100meg
+let ac_real = real(v(xblh.ve))
+let ac_imag = imag(v(xblh.ve))
+wrdata amp_ac.txt ac_real ac_imag
+.endc

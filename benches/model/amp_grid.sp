@@ -1,0 +1,28 @@
+* model bench: output current of the holder's error amplifier against out and ve
+* The grid is dense near the baseline, where the gain is, and reaches the top of a pulse.
+.param vbl=0.30
+.csparam vbl={vbl}
+
+Vdd vdd 0 dc {vdd}
+Xbias vdd 0 ib_csa_load ib_shp_load ib_amp ib_buf vgref bias
+.include bias_loads.inc
+
+Xblh sense vbl fb vdd 0 ib_amp ib_buf blh
+Vbl vbl_source 0 dc {vbl}
+Rbl vbl_source vbl 1k
+Vsense sense 0 dc {vbl}
+Evg vg 0 vgref 0 1
+Vfb vg fb dc 0
+Vve xblh.ve 0 dc 0.3
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+set appendwrite
+foreach offset -60m -30m -15m -8m -4m -3m -2m -1.5m -1m -0.5m 0 0.5m 1m 1.5m 2m 3m 4m 8m 15m 30m 60m 100m 150m 200m 250m 300m
+  let level = vbl + $offset
+  alter Vsense dc = $&level
+  dc Vve 0 1.2 20m
+  let out_level = v(sense)
+  wrdata amp_grid.txt out_level i(Vve)
+end
+.endc

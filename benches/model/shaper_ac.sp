@@ -1,0 +1,32 @@
+* model bench: shaper transimpedance out / i(vg), with the CSA as its source
+* The holder is replaced by a dc sink of the pole-zero network's rest current.
+.param vbl=0.30 sink=10n
+
+Vdd vdd 0 dc {vdd}
+Xbias vdd 0 ib_csa ib_shp ib_amp_load ib_buf_load vgref bias
+.include bias_loads.inc
+
+Cdet in 0 6p
+Ileak in 0 dc {ileak}
+Xcsa in csa_out vg vdd 0 ib_csa csa
+Xshaper vg out vbl vgref vdd 0 ib_shp v1 v1 out shaper
+Vbl vbl_source 0 dc {vbl}
+Rbl vbl_source vbl 1k
+Cload out 0 1p
+XWin in 0 cparasitic c=20f
+XWcsa csa_out 0 cparasitic c=10f
+XWvg vg 0 cparasitic c=15f
+XWout out 0 cparasitic c=15f
+XWv1 v1 0 cparasitic c=5f
+Ihold vg 0 dc {sink}
+Iac 0 vg dc 0 ac 1
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+op
+print v(out)
+ac dec 40 100 10meg
+let ac_real = real(v(out))
+let ac_imag = imag(v(out))
+wrdata shaper_ac.txt ac_real ac_imag
+.endc

@@ -1,0 +1,362 @@
+"""Model bench: block runs give the model's parameters, then model and transistors take the train.
+
+signoff runs this once a corner, with the holder extracted in $SIGNOFF_NETLIST. Each leakage
+(1 and 10 nA, or $SIGNOFF_ILEAK alone) has its own folder under $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import model_fit as fit
+from measure import pulse as pulse_measure
+from measure import train as train_measure
+from measure.waves import MeasureError, check_operating_point, emit, main_guard, read_table, read_values, spice_number, window_mean
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BLOCK_DECKS = os.path.join(ROOT, "benches", "model")
+TRAIN_DECK = os.path.join(ROOT, "benches", "train.sp")
+MODEL_SOURCES = ["channel_tb.sv", "csa.sv", "shaper.sv", "error_amp.sv", "buffer.sv", "curve.sv", "surface.sv"]
+LEAKAGES = ("1n", "10n")
+
+CHARGE = 10e-15
+VBL = 0.30
+FIRST = 100e-6
+PERIOD = 2e-6
+DECIMATE = 5
+
+# the rate step: the holder settles at 20 kHz, then takes 500 kHz
+SLOW_PERIOD = 50e-6
+SLOW_PULSES = 40
+ASYMPTOTIC_PULSES = 5000
+STEP_PULSES = 1000
+
+# MP is fitted on the rise, the fall and the return of vl, each less its first 100 ns
+STEP_AT = (10e-6, 60e-6, 200e-6)
+STEP_END = 250e-6
+MP_SKIP = 100e-9
+# MN's windows: vl high, then low
+MN_WINDOWS = ((35e-6, 59.9e-6), (100e-6, 199.9e-6))
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|unknown model type|no simulations run", re.IGNORECASE)
+
+
+def spice_deck(body_path, header, netlist, params, base=None):
+    """A deck of the kit's header, the cells, a body (includes inlined) and its parameters.
+
+    The body's includes are read relative to base, or to the body's own folder.
+    """
+    lines = [f"* model bench: {os.path.basename(body_path)}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += _inline(body_path, base or os.path.dirname(body_path))
+    # the last definition of a parameter holds, so these override the body's defaults
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def _inline(path, base):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    with open(path) as source:
+        for line in source:
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                lines += _inline(os.path.join(base, words[1].strip('"')), base)
+            elif words and words[0].lower() == ".end":
+                break
+            else:
+                lines.append(line.rstrip("\n"))
+    return lines
+
+
+def run_spice(folder, name, text):
+    """Run one deck in folder; any ngspice error fails the bench."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log, errors="replace") as handle:
+        bad = [line.strip() for line in handle if _ERROR.search(line)]
+    if status != 0 or bad:
+        raise MeasureError(f"{log}: ngspice {'exit ' + str(status) if status else 'error'}: {bad[:3]}")
+    check_operating_point(log, deck)
+    return log
+
+
+def train_deck(header, netlist, ileak):
+    """The train bench's own deck on this corner's cells; its includes are the project's."""
+    return spice_deck(TRAIN_DECK, header, netlist, {"ileak": ileak}, base=ROOT)
+
+
+def _deck_runner(folder, header, netlist, ileak):
+    def deck(name, params):
+        text = spice_deck(os.path.join(BLOCK_DECKS, f"{name}.sp"), header, netlist, {"ileak": ileak, **params})
+        return run_spice(folder, name, text)
+    return deck
+
+
+def amp_surface(folder, header, netlist):
+    """The error amplifier's output current over out and ve; the leakage does not reach it."""
+    os.makedirs(folder, exist_ok=True)
+    # the deck appends one sweep after another, so an old file must go first
+    grid_path = os.path.join(folder, "amp_grid.txt")
+    if os.path.exists(grid_path):
+        os.remove(grid_path)
+    _deck_runner(folder, header, netlist, "1n")("amp_grid", {})
+    return fit.amp_grid(*read_sweeps(grid_path))
+
+
+def block_parameters(folder, header, netlist, ileak, grid):
+    """Every parameter of the model, from the block decks at this corner and leakage."""
+    deck = _deck_runner(folder, header, netlist, ileak)
+
+    # CSA and pole-zero network
+    log = deck("csa_charge", {})
+    start, charge = (read_values(log, ["pulse_start_s", "pulse_charge_c"])[k] for k in ("pulse_start_s", "pulse_charge_c"))
+    time, (current,) = read_table(os.path.join(folder, "csa_charge.txt"), 1)
+    paths = fit.charge_paths(time, current, start, charge)
+
+    # buffer maps: the rest point where the holder sinks the pole-zero network's rest current
+    deck("buffer_maps", {})
+    ve, (vl, vf, sink) = read_table(os.path.join(folder, "buffer_maps.txt"), 3)
+    rest = fit.rest_point(ve, vl, vf, sink, paths["rest"])
+    near = np.abs(vf - rest["vf"]) < 0.15
+    mo_curve = _rising(vf[near], sink[near])
+    mo_slope = fit.slope_at(vf, sink, rest["vf"])
+
+    # error amplifier at the rest point
+    amp = fit.amp_rest(*grid, rest["ve"])
+    deck("amp_ac", {"out_rest": f"{amp['out_rest']:.9g}"})
+    frequency, (gain_real, gain_imag) = read_table(os.path.join(folder, "amp_ac.txt"), 2)
+    amp["tau"] = fit.single_pole(frequency, gain_real + 1j * gain_imag)
+    amp["capacitance"] = -amp["tau"] * amp["conductance"]
+    amp["rest_current"] = float(np.interp(rest["ve"], grid[1], [np.interp(amp["out_rest"], grid[0], column) for column in grid[2].T]))
+
+    # shaper
+    deck("shaper_ac", {"sink": f"{paths['rest']:.9g}"})
+    frequency, (z_real, z_imag) = read_table(os.path.join(folder, "shaper_ac.txt"), 2)
+    transresistance, poles = fit.shaper_poles(frequency, z_real + 1j * z_imag)
+    sections = fit.sections(poles)
+
+    # buffer steps
+    deck("buffer_step", {"ve_rest": f"{rest['ve']:.9g}"})
+    time, (ve_step, vl_step, vf_step) = read_table(os.path.join(folder, "buffer_step.txt"), 3)
+    before = time < STEP_AT[0]
+    vl_rest, vf_rest = float(np.mean(vl_step[before][-20:])), float(np.mean(vf_step[before][-20:]))
+    windows = [(STEP_AT[k] + MP_SKIP, (STEP_AT + (STEP_END,))[k + 1] - 1e-9) for k in range(len(STEP_AT))]
+    mp_slew, mp_slope = fit.pmos_follower(time, ve_step, vl_step, vl_rest - rest["ve"], windows)
+    mn_slew, mn_slope = fit.nmos_follower(time, vl_step, vf_step, vl_rest - vf_rest, MN_WINDOWS)
+    coupling = fit.coupling(time, ve_step, vl_step, STEP_AT[0] + 2.5e-9)
+
+    return {
+        "paths": paths, "rest": rest, "out_rest": amp["out_rest"], "amp": amp, "amp_grid": grid,
+        "transresistance": transresistance, "poles": poles, "sections": sections,
+        "mo_curve": mo_curve, "mo_slope": mo_slope, "vl_rest": vl_rest, "vf_rest": vf_rest,
+        "mp_slew": mp_slew, "mp_slope": mp_slope, "mn_slew": mn_slew, "mn_slope": mn_slope, "coupling": coupling,
+    }
+
+
+def read_sweeps(path):
+    """(out, ve, current) of the amplifier's nested sweeps, written by wrdata one after another."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable table ({error})") from error
+    if data.shape[1] != 4 or data.shape[0] < 4 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected four columns of numbers (ve, out, ve, current)")
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise MeasureError(f"{path}: the two scale columns differ")
+    return data[:, 1], data[:, 0], data[:, 3]
+
+
+def _rising(x, y, least=1e-5):
+    """The points of a curve whose x rises by at least `least` from the last one kept."""
+    keep_x, keep_y = [x[0]], [y[0]]
+    for a, b in zip(x[1:], y[1:]):
+        if a >= keep_x[-1] + least:
+            keep_x.append(a)
+            keep_y.append(b)
+    if len(keep_x) < 10:
+        raise MeasureError("the curve has fewer than ten rising points")
+    return np.array(keep_x), np.array(keep_y)
+
+
+def printed_parameters(p):
+    """The parameters as the bench prints them, in the units of the datasheet."""
+    first, second = p["sections"]
+    return {
+        "csa_ratio": p["paths"]["ratio"],
+        "csa_late_share_pct": 100 * p["paths"]["late_share"],
+        "csa_rest_na": 1e9 * p["paths"]["rest"],
+        "shaper_transresistance_kohm": 1e-3 * p["transresistance"],
+        "shaper_w1_mrad_s": 1e-6 * first[0], "shaper_q1": first[1],
+        "shaper_w2_mrad_s": 1e-6 * second[0], "shaper_q2": second[1],
+        "amp_gain": p["amp"]["gain"],
+        "amp_low_v": p["amp"]["low"], "amp_high_v": p["amp"]["high"],
+        "amp_tau_us": 1e6 * p["amp"]["tau"], "amp_capacitance_ff": 1e15 * p["amp"]["capacitance"],
+        "out_rest_v": p["out_rest"], "ve_rest_v": p["rest"]["ve"], "vl_rest_v": p["vl_rest"], "vf_rest_v": p["vf_rest"],
+        "mp_slew_mv_us": 1e-3 * p["mp_slew"], "mp_slope_mv": 1e3 * p["mp_slope"], "tau1_us": 1e6 * p["mp_slope"] / p["mp_slew"],
+        "mp_coupling_pct": 100 * p["coupling"],
+        "mn_slew_mv_ms": p["mn_slew"], "mn_slope_mv": 1e3 * p["mn_slope"], "tau2_ms": 1e3 * p["mn_slope"] / p["mn_slew"],
+        "mo_gm_us": 1e6 * p["mo_slope"],
+    }
+
+
+def model_arguments(p, folder):
+    """vvp plusargs for the model; the two curves go to files in folder."""
+    amp_path = os.path.join(folder, "amp_surface.txt")
+    mo_path = os.path.join(folder, "mo_curve.txt")
+    out_axis, ve_axis, current = p["amp_grid"]
+    rows = [(o, v, current[i, j]) for i, o in enumerate(out_axis) for j, v in enumerate(ve_axis)]
+    np.savetxt(amp_path, np.array(rows), fmt="%.12e")
+    np.savetxt(mo_path, np.column_stack(p["mo_curve"]), fmt="%.9e")
+    first, second = p["sections"]
+    values = {
+        "csa_ratio": p["paths"]["ratio"],
+        "shaper_transresistance": p["transresistance"],
+        "shaper_w1": first[0], "shaper_q1": first[1], "shaper_w2": second[0], "shaper_q2": second[1],
+        "out_rest": p["out_rest"], "amp_capacitance": p["amp"]["capacitance"], "amp_rest_current": p["amp"]["rest_current"],
+        "ve_rest": p["rest"]["ve"],
+        "vl_rest": p["vl_rest"], "vf_rest": p["vf_rest"],
+        "sink_rest": float(np.interp(p["vf_rest"], *p["mo_curve"])),
+        "mp_slew": p["mp_slew"], "mp_slope": p["mp_slope"], "mp_coupling": p["coupling"],
+        "mn_slew": p["mn_slew"], "mn_slope": p["mn_slope"],
+    }
+    for k, (share, tau) in enumerate(zip(p["paths"]["shares"], p["paths"]["taus"])):
+        values[f"csa_share_{k}"] = share
+        values[f"csa_tau_{k}"] = tau
+    return [f"+{name}={value:.12g}" for name, value in values.items()] + [f"+amp_surface={amp_path}", f"+mo_curve={mo_path}"]
+
+
+def compile_model(folder):
+    binary = os.path.join(folder, "channel_model.vvp")
+    sources = [os.path.join(ROOT, "model", name) for name in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise MeasureError(f"iverilog: {result.stderr.strip() or result.returncode}")
+    return binary
+
+
+def run_model(binary, arguments, folder, name, first, period1, pulses1, stop, period2=None, pulses2=0, extra=()):
+    """Run the model on a train; returns (time, out) as the model wrote them."""
+    trace = os.path.join(folder, f"{name}.txt")
+    schedule = [f"+charge={CHARGE:g}", f"+first={first:g}", f"+period1={period1:g}", f"+pulses1={pulses1}",
+                f"+stop={stop:g}", f"+decimate={DECIMATE}", f"+trace={trace}"]
+    if period2:
+        schedule += [f"+period2={period2:g}", f"+pulses2={pulses2}"]
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["vvp", "-n", binary] + list(arguments) + list(extra) + schedule,
+                                cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasureError(f"the model's run {name} failed (exit {status}), see {name}.log")
+    data = np.loadtxt(trace, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{trace}: not a trace of time and out")
+    return data[:, 0], data[:, 1]
+
+
+def rate_step(time, out, first, slow_period, slow_pulses, fast_period, fast_pulses):
+    """Largest movement of the baseline once the rate steps up, from its level at the slow rate.
+
+    Each level is out's mean over the train's window after a pulse, as the train bench takes it.
+    """
+    slow = train_measure.Timing(first, slow_period, slow_pulses)
+    before = train_measure.after_pulse(time, out, slow, slow_pulses)
+    fast = train_measure.Timing(first + slow_pulses * slow_period, fast_period, fast_pulses)
+    levels = np.array([train_measure.after_pulse(time, out, fast, k) for k in range(1, fast_pulses + 1)])
+    worst = levels[np.argmax(np.abs(levels - before))]
+    return (worst - before) * 1e3
+
+
+def single_pulse(time, out):
+    """Gain, peaking time and tail of the model's pulse, as the pulse bench takes them."""
+    baseline = window_mean(time, out, *pulse_measure.BASELINE_WINDOW)
+    height, when = pulse_measure.peak(time, out, baseline, pulse_measure.CHARGE_START)
+    at = pulse_measure.CHARGE_CENTRE + pulse_measure.TAIL_DELAY
+    return {"gain_mv_fc": height * 1e3 / (CHARGE * 1e15), "peaking_ns": (when - pulse_measure.CHARGE_CENTRE) * 1e9,
+            "tail_mv": (float(np.interp(at, time, out)) - baseline) * 1e3}
+
+
+def leakage_figures(folder, header, netlist, ileak, binary, grid):
+    os.makedirs(folder, exist_ok=True)
+    params = block_parameters(folder, header, netlist, ileak, grid)
+    figures = printed_parameters(params)
+    arguments = model_arguments(params, folder)
+
+    # transistors: the train bench's deck
+    log = run_spice(folder, "train", train_deck(header, netlist, ileak))
+    timing = train_measure.deck_timing(log)
+    time, (out, marker) = read_table(os.path.join(folder, "train.txt"), 2)
+    train_measure.check_marker(time, marker, timing)
+    transistor = train_measure.measure(time, out, timing)
+    np.savetxt(os.path.join(folder, f"transistor_train_{ileak}.txt"), np.column_stack((time, out)), fmt="%.9e")
+
+    # model: one pulse, the row's train, the train without the late share, 5000 pulses, the rate step
+    start, stop = pulse_measure.CHARGE_START, pulse_measure.CHARGE_START + 4e-6
+    time, out = run_model(binary, arguments, folder, "model_pulse", start, PERIOD, 1, stop)
+    pulse = single_pulse(time, out)
+    early = [f"+csa_share_{k}=0" for k, tau in enumerate(params["paths"]["taus"]) if tau >= fit.LATE_FROM]
+    fast_only = [a for a in arguments if a.split("=")[0] not in {e.split("=")[0] for e in early}] + early
+    time, out = run_model(binary, fast_only, folder, "model_pulse_no_late", start, PERIOD, 1, stop)
+    figures.update({f"model_{name}": value for name, value in pulse.items()})
+    figures["model_late_tail_mv"] = pulse["tail_mv"] - single_pulse(time, out)["tail_mv"]
+
+    row = train_measure.Timing(FIRST, PERIOD, train_measure.ROW_PULSES)
+    stop = FIRST + row.pulses * PERIOD + 2e-6
+    time, out = run_model(binary, arguments, folder, f"model_train_{ileak}", FIRST, PERIOD, row.pulses, stop)
+    model = train_measure.measure(time, out, row)
+
+    time, out = run_model(binary, fast_only, folder, "model_train_no_late", FIRST, PERIOD, row.pulses, stop)
+    no_late = train_measure.measure(time, out, row)
+
+    long = train_measure.Timing(FIRST, PERIOD, ASYMPTOTIC_PULSES)
+    stop = FIRST + long.pulses * PERIOD + 2e-6
+    time, out = run_model(binary, arguments, folder, "model_asymptotic", FIRST, PERIOD, long.pulses, stop)
+    asymptotic = train_measure.measure(time, out, long)
+
+    stop = FIRST + SLOW_PULSES * SLOW_PERIOD + STEP_PULSES * PERIOD + 2e-6
+    time, out = run_model(binary, arguments, folder, f"rate_step_{ileak}", FIRST, SLOW_PERIOD, SLOW_PULSES, stop, PERIOD, STEP_PULSES)
+    step = rate_step(time, out, FIRST, SLOW_PERIOD, SLOW_PULSES, PERIOD, STEP_PULSES)
+
+    figures.update({
+        "transistor_drift_mv": transistor["drift_mv"],
+        "model_shift_no_late_mv": no_late["shift_mv"],
+        "shift_mv": model["shift_mv"],
+        "transistor_shift_mv": transistor["shift_mv"],
+        "agreement_mv": abs(model["shift_mv"] - transistor["shift_mv"]),
+        "asymptotic_mv": asymptotic["shift_mv"],
+        "rate_step_mv": step,
+    })
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (signoff runs this bench)")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such file")
+    leakages = (os.environ["SIGNOFF_ILEAK"],) if os.environ.get("SIGNOFF_ILEAK") else LEAKAGES
+    binary = compile_model(folder)
+    grid = amp_surface(os.path.join(folder, "amp"), header, netlist)
+    for ileak in leakages:
+        figures = leakage_figures(os.path.join(folder, f"ileak_{ileak}"), header, netlist, ileak, binary, grid)
+        print(f"ileak_na = {spice_number(ileak) * 1e9:g}")
+        emit(figures)
+        sys.stdout.flush()
+
+
+if __name__ == "__main__":
+    main_guard(main)

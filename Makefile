@@ -8,7 +8,8 @@ KLAYOUT ?= klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns clean
+.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns \
+	datasheet datasheet-table clean
 
 # the measurements' Python packages, where they are missing
 setup:
@@ -79,6 +80,19 @@ train-500ns: setup layout
 	printf '\n[[cell]]\nname = "shaper"\nschematic = "build/train500/shaper.spice"\n' >> build/train500/channel.toml
 	$(SIGNOFF) sim build/train500/channel.toml pulse train --corner tt,ss_cold,ff_hot --at ileak=1n \
 	  --out build/train500/runs -j $(JOBS) | tee build/train500/runs.log
+
+# doc/datasheet_table.rst from a finished run of both configurations, named by TABLE_RUN
+# The stretch rows are passed as pending here, because signoff/pending must not list a row
+# that never fails, and a stretch row gates nothing.
+SIGNOFF_RESULTS ?= build/signoff
+TABLE_RUN ?=
+
+datasheet-table:
+	@test -n "$(TABLE_RUN)" || { echo 'name the run, e.g. make datasheet-table TABLE_RUN="CI run of commit 04c7d2d"' >&2; exit 1; }
+	$(PYTHON) -m measure.datasheet --run "$(TABLE_RUN)" --output doc/datasheet_table.rst \
+	  --pending-file signoff/pending --pending channel:spec:asymptotic_shift --pending channel:spec:rate_step \
+	  "Channel=$(SIGNOFF_RESULTS)/channel/spec/values.csv=signoff/channel.limits.toml" \
+	  "Holder alone=$(SIGNOFF_RESULTS)/blh/spec/values.csv=signoff/blh.limits.toml"
 
 pending:
 	@echo "== signoff/pending"

@@ -81,6 +81,26 @@ train-500ns: setup layout
 	$(SIGNOFF) sim build/train500/channel.toml pulse train --corner tt,ss_cold,ff_hot --at ileak=1n \
 	  --out build/train500/runs -j $(JOBS) | tee build/train500/runs.log
 
+# the datasheet's plots from signoff sim runs in build/datasheet, outside CI
+# The pulse run names no corner, so that each row keeps its own corners: the five locked ones,
+# and tt alone for the peaking row, which --corner would judge at every corner and miss.
+DATASHEET_JOBS ?= 2
+PLOT_RUN ?= signoff sim runs of commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits benches measure signoff layout || echo ' with local changes')
+# a model bench run folder (model_train_1n.txt and the others), for the model's plots
+MODEL_RUN ?=
+
+datasheet: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	mkdir -p build/datasheet
+	$(SIGNOFF) sim signoff/channel.toml pulse --at ileak=1n --out build/datasheet/pulse -j $(DATASHEET_JOBS) \
+	  > build/datasheet/pulse.log 2>&1 || { tail -n 20 build/datasheet/pulse.log; exit 1; }
+	$(SIGNOFF) sim signoff/channel.toml train --corner tt,ss_cold,ff_hot --at ileak=1n --out build/datasheet/train \
+	  -j $(DATASHEET_JOBS) > build/datasheet/train.log 2>&1 || { tail -n 20 build/datasheet/train.log; exit 1; }
+	$(SIGNOFF) sim signoff/channel.toml noise --corner tt --out build/datasheet/noise \
+	  > build/datasheet/noise.log 2>&1 || { tail -n 20 build/datasheet/noise.log; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py --run "$(PLOT_RUN)" --pulse build/datasheet/pulse --train build/datasheet/train \
+	  --noise build/datasheet/noise $(if $(MODEL_RUN),--model $(MODEL_RUN))
+
 # doc/datasheet_table.rst from a finished run of both configurations, named by TABLE_RUN
 # The stretch rows are passed as pending here, because signoff/pending must not list a row
 # that never fails, and a stretch row gates nothing.

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import train
+from measure.model_waves import ENVELOPE_BIN, lowest_per_bin, read_model
 from measure.pulse import CHARGE_START
 from measure.waves import MeasureError, read_table
 
@@ -22,14 +23,9 @@ PULSE_CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_rc_slow", "ss_cold_rc_fast")
 TRAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
 LEAKAGE = "1n"
 MODEL_LEAKAGES = ("1n", "10n")
-MODEL_HEADER = ["time_s", "out_v"]
 
 # the train deck's timing, which the model bench repeats
 MODEL_TRAIN = train.Timing(100e-6, train.ROW_PERIOD, train.ROW_PULSES)
-
-# The rate step has no pulse times in its file, so its baseline is read as the least out in
-# bins of two periods at 500 kHz, which is out just before a pulse.
-ENVELOPE_BIN = 4e-6
 
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -46,27 +42,6 @@ def run_file(out, bench, point, name):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     return path
-
-
-def read_model(path):
-    """A model bench file: a 'time_s out_v' header line, then two columns."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as stream:
-        header = stream.readline().split()
-    if header != MODEL_HEADER:
-        raise MeasureError(f"{path}: the first line is {' '.join(header)!r}, not {' '.join(MODEL_HEADER)!r}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable table ({error})") from error
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected two columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds a value that is not a number")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the time does not rise")
-    return data[:, 0], data[:, 1]
 
 
 def baselines(time, out, timing):
@@ -140,20 +115,6 @@ def model_train(folder, path, run):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     save(figure, path, run)
-
-
-def lowest_per_bin(time, out, width=ENVELOPE_BIN):
-    """Least out in each bin of the given width, as (bin centres, levels)."""
-    edges = np.arange(time[0], time[-1] + width / 2, width)
-    if edges.size < 3:
-        raise MeasureError(f"the run is {time[-1] - time[0]:g} s long, too short for bins of {width:g} s")
-    index = np.searchsorted(edges, time, side="right") - 1
-    keep = index < edges.size - 1
-    levels = np.full(edges.size - 1, np.inf)
-    np.minimum.at(levels, index[keep], out[keep])
-    if not np.all(np.isfinite(levels)):
-        raise MeasureError(f"a bin of {width:g} s holds no sample")
-    return (edges[:-1] + edges[1:]) / 2, levels
 
 
 def rate_step(folder, path, run):

@@ -74,7 +74,7 @@ netlist extracted from the layout, with the other blocks schematic.
    Peaking time, 1 nA           390.8 ns        360 to 440   extracted holder
    Power, bias included         378.2 µW        at most 400  extracted holder
    ENC at 6 pF and 1 nA         354 e rms       at most 400  extracted holder, from .noise
-   Holder area                  11,996 µm²      reported     drawn layout of the holder    
+   Holder area                  11,996 µm²      reported     drawn layout of the holder
    ===========================  ==============  ===========  ==================================
 
 The ENC is an estimate from the .noise analysis, because ngspice's devices are silent in a
@@ -106,8 +106,8 @@ schematic, with 1 nA of leakage.
 .. figure:: pulse_corners.png
 
    One 10 fC pulse at the five corners. The corners with fast passives peak near 320 ns and
-   those with slow passives near 470 ns (the peaking rows of the table). From the signoff sim runs of commit 03fb412,
-   extracted holder.
+   those with slow passives near 470 ns (the peaking rows of the table). From the signoff sim
+   runs of commit 03fb412, extracted holder.
 
 What is left of a pulse 1.85 µs after the charge is 0.77 to 1.91 mV over the five corners
 (tail_mv, printed by the pulse testbench in the same runs). That remainder, present when the

@@ -8,7 +8,8 @@ KLAYOUT ?= klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns clean
+.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns \
+	datasheet datasheet-table clean
 
 # the measurements' Python packages, where they are missing
 setup:
@@ -79,6 +80,39 @@ train-500ns: setup layout
 	printf '\n[[cell]]\nname = "shaper"\nschematic = "build/train500/shaper.spice"\n' >> build/train500/channel.toml
 	$(SIGNOFF) sim build/train500/channel.toml pulse train --corner tt,ss_cold,ff_hot --at ileak=1n \
 	  --out build/train500/runs -j $(JOBS) | tee build/train500/runs.log
+
+# the datasheet's plots from signoff sim runs in build/datasheet, outside CI
+# The pulse run names no corner, so that each row keeps its own corners: the five locked ones,
+# and tt alone for the peaking row, which --corner would judge at every corner and miss.
+DATASHEET_JOBS ?= 2
+PLOT_RUN ?= signoff sim runs of commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits benches measure signoff layout || echo ' with local changes')
+# a model bench run folder (model_train_1n.txt and the others), for the model's plots
+MODEL_RUN ?=
+
+datasheet: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	mkdir -p build/datasheet
+	$(SIGNOFF) sim signoff/channel.toml pulse --at ileak=1n --out build/datasheet/pulse -j $(DATASHEET_JOBS) \
+	  > build/datasheet/pulse.log 2>&1 || { tail -n 20 build/datasheet/pulse.log; exit 1; }
+	$(SIGNOFF) sim signoff/channel.toml train --corner tt,ss_cold,ff_hot --at ileak=1n --out build/datasheet/train \
+	  -j $(DATASHEET_JOBS) > build/datasheet/train.log 2>&1 || { tail -n 20 build/datasheet/train.log; exit 1; }
+	$(SIGNOFF) sim signoff/channel.toml noise --corner tt --out build/datasheet/noise \
+	  > build/datasheet/noise.log 2>&1 || { tail -n 20 build/datasheet/noise.log; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py --run "$(PLOT_RUN)" --pulse build/datasheet/pulse --train build/datasheet/train \
+	  --noise build/datasheet/noise $(if $(MODEL_RUN),--model $(MODEL_RUN))
+
+# doc/datasheet_table.rst from a finished run of both configurations, named by TABLE_RUN
+# The stretch rows are passed as pending here, because signoff/pending must not list a row
+# that never fails, and a stretch row gates nothing.
+SIGNOFF_RESULTS ?= build/signoff
+TABLE_RUN ?=
+
+datasheet-table:
+	@test -n "$(TABLE_RUN)" || { echo 'name the run, e.g. make datasheet-table TABLE_RUN="CI run of commit 04c7d2d"' >&2; exit 1; }
+	$(PYTHON) -m measure.datasheet --run "$(TABLE_RUN)" --output doc/datasheet_table.rst \
+	  --pending-file signoff/pending --pending channel:spec:asymptotic_shift --pending channel:spec:rate_step \
+	  "Channel=$(SIGNOFF_RESULTS)/channel/spec/values.csv=signoff/channel.limits.toml" \
+	  "Holder alone=$(SIGNOFF_RESULTS)/blh/spec/values.csv=signoff/blh.limits.toml"
 
 pending:
 	@echo "== signoff/pending"

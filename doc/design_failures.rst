@@ -243,6 +243,32 @@ Probes of the holder under extraction
    The extracted cell is flat, so vl and vf are now ports of blh_buffer and the benches probe
    them at the holder's level.
 
+Model
+-----
+
+Error amplifier as a gain with one pole
+   The first model took ve from the amplifier's dc curve through its small-signal pole
+   (0.95 µs at tt). Its 256-pulse shift at tt with 1 nA was −17.8 mV against −4.54 mV on the
+   transistors (extracted holder, hand runs of the model bench's decks in ``build/mdl``). On
+   the transistors ve rises by 0.4 V within 100 ns of a pulse, because the pair's whole tail
+   current charges about 40 fF, and it reaches 0.93 V, above every point of the dc curve
+   taken within 60 mV of V_BL. The linear pole held ve low, so MP let vl follow each pulse.
+   The amplifier is now its measured output current i(out, ve) on a grid that reaches the
+   top of a pulse, into the output capacitance that gives the measured pole. The shift came to
+   −4.60 mV against −4.54 mV.
+
+Shaper fitted with three poles
+   A three-pole fit of the shaper's impedance up to 2 MHz missed it by 2.5 % and gave a
+   complex pair, because the two amplifier stages add a pole near 42 ns. The fit now has four
+   poles, weighted by the last denominator (Sanathanan and Koerner), and misses by 0.07 %.
+   The model steps them exactly as two second-order sections.
+
+Model too slow for 5,000 pulses
+   The first Icarus model took 195 µs a 5 ns step, which is 390 s for the 5,000-pulse run.
+   Automatic functions, exponentials taken at every step for constant factors and loops over
+   arrays of paths were most of it. Static functions, factors taken once, one instance a charge
+   path and lookups that start from the last segment brought it to about 63 µs a step.
+
 Layout
 ------
 

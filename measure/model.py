@@ -12,9 +12,10 @@ import sys
 import numpy as np
 
 from measure import model_fit as fit
+from measure.model_waves import MODEL_HEADER, read_model
 from measure import pulse as pulse_measure
 from measure import train as train_measure
-from measure.waves import MeasureError, check_operating_point, emit, main_guard, read_table, read_values, spice_number, window_mean
+from measure.waves import MeasureError, check_operating_point, emit, read_table, read_values, spice_number, window_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCK_DECKS = os.path.join(ROOT, "benches", "model")
@@ -258,10 +259,7 @@ def run_model(binary, arguments, folder, name, first, period1, pulses1, stop, pe
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise MeasureError(f"the model's run {name} failed (exit {status}), see {name}.log")
-    data = np.loadtxt(trace, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{trace}: not a trace of time and out")
-    return data[:, 0], data[:, 1]
+    return read_model(trace)
 
 
 def rate_step(time, out, first, slow_period, slow_pulses, fast_period, fast_pulses):
@@ -298,7 +296,8 @@ def leakage_figures(folder, header, netlist, ileak, binary, grid):
     time, (out, marker) = read_table(os.path.join(folder, "train.txt"), 2)
     train_measure.check_marker(time, marker, timing)
     transistor = train_measure.measure(time, out, timing)
-    np.savetxt(os.path.join(folder, f"transistor_train_{ileak}.txt"), np.column_stack((time, out)), fmt="%.9e")
+    np.savetxt(os.path.join(folder, f"transistor_train_{ileak}.txt"), np.column_stack((time, out)), fmt="%.9e",
+               header=" ".join(MODEL_HEADER), comments="")
 
     # model: one pulse, the row's train, the train without the late share, 5000 pulses, the rate step
     start, stop = pulse_measure.CHARGE_START, pulse_measure.CHARGE_START + 4e-6
@@ -359,4 +358,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    # a command bench has no deck of its own, so main_guard's check of run.log does not apply
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,6 @@
 // Channel model on a pulse train. Pulses of +charge start at +first, +pulses1 of them every
 // +period1, then +pulses2 every +period2 where given; out is written every +decimate steps
-// to +trace as "time_s out_v", until +stop.
+// to +trace under a "time_s out_v" line, until +stop.
 
 `include "parameter.svh"
 
@@ -48,6 +48,7 @@ module channel_tb;
     if (!$value$plusargs("trace=%s", trace_path)) $fatal(1, "missing +trace");
     trace = $fopen(trace_path, "w");
     if (trace == 0) $fatal(1, "cannot write %0s", trace_path);
+    $fwrite(trace, "time_s out_v\n");
 
     height = charge / 10e-9;
     index = 0;

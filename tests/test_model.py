@@ -1,0 +1,130 @@
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from measure import model
+from measure import pulse as pulse_measure
+from measure.waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def step_train(levels, first=100e-6, slow_period=50e-6, slow_pulses=4, fast_period=2e-6):
+    """out that holds each listed level over the window after each pulse, slow pulses first."""
+    fast_pulses = len(levels) - slow_pulses
+    stop = first + slow_pulses * slow_period + fast_pulses * fast_period + 2e-6
+    time = np.arange(0, stop, 5e-9)
+    out = np.full(time.shape, 0.3)
+    starts = [first + k * slow_period for k in range(slow_pulses)]
+    starts += [first + slow_pulses * slow_period + k * fast_period for k in range(fast_pulses)]
+    for start, level in zip(starts, levels):
+        out[(time >= start + 1.7e-6) & (time <= start + 2.0e-6)] = level
+    return time, out, (first, slow_period, slow_pulses, fast_period, fast_pulses)
+
+
+def test_rate_step_takes_the_largest_movement_either_way():
+    time, out, timing = step_train([0.3, 0.3, 0.3, 0.301, 0.297, 0.2995, 0.300])
+    assert model.rate_step(time, out, *timing) == pytest.approx(-4.0, abs=1e-6)
+    time, out, timing = step_train([0.3, 0.3, 0.3, 0.301, 0.304, 0.2995, 0.300])
+    assert model.rate_step(time, out, *timing) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_rate_step_refuses_a_short_run():
+    time, out, timing = step_train([0.3, 0.3, 0.3, 0.301, 0.297])
+    with pytest.raises(MeasureError):
+        model.rate_step(time[: time.size // 2], out[: time.size // 2], *timing)
+
+
+def test_single_pulse_known_shape():
+    time = np.arange(0, 6e-6, 5e-9)
+    since = np.maximum(time - pulse_measure.CHARGE_CENTRE, 0)
+    tau = 130e-9
+    # a CR-RC^2 pulse from an impulse peaks at 2 tau with height (2/e)^2 / 2 of its scale
+    out = 0.3 + 0.4 * (since / tau) ** 2 / 2 * np.exp(-since / tau)
+    figures = model.single_pulse(time, out)
+    assert figures["peaking_ns"] == pytest.approx(260, abs=2)
+    assert figures["gain_mv_fc"] == pytest.approx(400 * 2 * np.exp(-2) / 10, rel=0.002)
+    tail = 0.4 * (1.85e-6 / tau) ** 2 / 2 * np.exp(-1.85e-6 / tau) * 1e3
+    assert figures["tail_mv"] == pytest.approx(tail, rel=0.01)
+
+
+def test_spice_deck_inlines_and_overrides(tmp_path):
+    (tmp_path / "part.inc").write_text("R1 a 0 1k\n")
+    (tmp_path / "body.sp").write_text("* body\n.param x=1\n.include part.inc\nV1 a 0 {x}\n.end\nR9 never 0 1\n")
+    text = model.spice_deck(str(tmp_path / "body.sp"), "/h.spice", "/n.spice", {"x": "2", "ileak": "10n"})
+    lines = text.splitlines()
+    assert lines[1:3] == ['.include "/h.spice"', '.include "/n.spice"']
+    assert "R1 a 0 1k" in lines and "R9 never 0 1" not in lines
+    assert lines.index(".param x=2") > lines.index(".param x=1")
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+    with pytest.raises(MeasureError, match="no such file"):
+        model.spice_deck(str(tmp_path / "missing.sp"), "/h", "/n", {})
+
+
+def test_read_sweeps_refuses_garbled_files(tmp_path):
+    path = tmp_path / "amp_grid.txt"
+    path.write_text("0 0.3 0 1e-9\n0.02 0.3 0.02 2e-9\n0 0.31 0 3e-9\n0.02 0.31 0.02 4e-9\n")
+    out, ve, current = model.read_sweeps(str(path))
+    assert list(out) == [0.3, 0.3, 0.31, 0.31] and list(ve) == [0, 0.02, 0, 0.02]
+    path.write_text("0 0.3 0 1e-9\n0.02 0.3 0.03 2e-9\n0 0.31 0 3e-9\n0.02 0.31 0.02 4e-9\n")
+    with pytest.raises(MeasureError, match="scale"):
+        model.read_sweeps(str(path))
+    path.write_text("0 0.3 0 1e-9\n0.02 0.3 nope 2e-9\n")
+    with pytest.raises(MeasureError):
+        model.read_sweeps(str(path))
+    with pytest.raises(MeasureError, match="no such file"):
+        model.read_sweeps(str(tmp_path / "none.txt"))
+
+
+def test_run_spice_fails_on_an_ngspice_error(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with pytest.raises(MeasureError, match="ngspice"):
+        model.run_spice(str(tmp_path), "broken", "* broken\nV1 a 0 1\n.control\nlet x = v(nothing)\nprint x\n.endc\n.end\n")
+
+
+def run_buffer_case(tmp_path, *arguments):
+    """Compile and run the model's buffer alone on the case's ve steps."""
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    binary = tmp_path / "buffer.vvp"
+    sources = [os.path.join(CASES, "buffer_steps_tb.sv")] + [os.path.join(model.ROOT, "model", name) for name in ("buffer.sv", "curve.sv")]
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(model.ROOT, "model"), "-o", str(binary)] + sources, check=True)
+    curve = tmp_path / "mo.txt"
+    curve.write_text("0.2 0\n0.5 3e-7\n")
+    trace = tmp_path / "buffer.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+mo_curve={curve}", f"+trace={trace}", *arguments],
+                            capture_output=True, text=True)
+    return result, trace
+
+
+BUFFER = ["+mp_slew=6e3", "+mp_slope=0.032", "+mp_coupling=0.04", "+mn_slew=9", "+mn_slope=0.031",
+          "+ve_rest=0.3", "+vl_rest=0.47", "+vf_rest=0.36", "+sink_rest=1.2e-7"]
+
+
+def test_model_vl_relaxes_with_tau1_and_falls_fast(tmp_path):
+    result, trace = run_buffer_case(tmp_path, *BUFFER)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, ve, vl, vf = np.loadtxt(trace, unpack=True)
+    tau1 = 0.032 / 6e3
+
+    # 2 mV up at 10 us: the coupling moves vl at once, then it relaxes with tau1
+    jump = np.interp(10e-6, time, vl) - 0.47
+    assert jump == pytest.approx(0.04 * 2e-3, rel=0.05)
+    gap = lambda t: 0.47 + 0.002 - np.interp(t, time, vl)
+    assert gap(10e-6 + 2 * tau1) / gap(10e-6 + tau1) == pytest.approx(np.exp(-1), rel=0.03)
+
+    # 60 mV up at 50 us: vl rises at the slew rate; 120 mV down at 80 us: it falls far faster
+    rise = (np.interp(52e-6, time, vl) - np.interp(51e-6, time, vl)) / 1e-6
+    assert rise == pytest.approx(6e3 * (1 - np.exp(-0.05 / 0.032)), rel=0.1)
+    fall = (np.interp(80.05e-6, time, vl) - np.interp(80.02e-6, time, vl)) / 0.03e-6
+    assert fall < -10 * rise
+
+
+def test_model_stops_on_a_missing_parameter(tmp_path):
+    result, _ = run_buffer_case(tmp_path, *[argument for argument in BUFFER if not argument.startswith("+mn_slew")])
+    assert result.returncode != 0
+    assert "mn_slew" in result.stdout + result.stderr

@@ -101,18 +101,19 @@ datasheet: setup layout
 	$(PYTHON) doc/datasheet_plots.py --run "$(PLOT_RUN)" --pulse build/datasheet/pulse --train build/datasheet/train \
 	  --noise build/datasheet/noise $(if $(MODEL_RUN),--model $(MODEL_RUN))
 
-# doc/datasheet_table.rst from a finished run of both configurations, named by TABLE_RUN
-# The stretch rows are passed as pending here, because signoff/pending must not list a row
-# that never fails, and a stretch row gates nothing.
+# doc/datasheet_table.rst and doc/model_table.rst from a finished run of both configurations,
+# named by TABLE_RUN
 SIGNOFF_RESULTS ?= build/signoff
 TABLE_RUN ?=
 
 datasheet-table:
 	@test -n "$(TABLE_RUN)" || { echo 'name the run, e.g. make datasheet-table TABLE_RUN="CI run of commit 04c7d2d"' >&2; exit 1; }
 	$(PYTHON) -m measure.datasheet --run "$(TABLE_RUN)" --output doc/datasheet_table.rst \
-	  --pending-file signoff/pending --pending channel:spec:asymptotic_shift --pending channel:spec:rate_step \
+	  --pending-file signoff/pending \
 	  "Channel=$(SIGNOFF_RESULTS)/channel/spec/values.csv=signoff/channel.limits.toml" \
 	  "Holder alone=$(SIGNOFF_RESULTS)/blh/spec/values.csv=signoff/blh.limits.toml"
+	$(PYTHON) -m measure.model_table --run "$(TABLE_RUN)" --output doc/model_table.rst \
+	  $(SIGNOFF_RESULTS)/channel/spec tt ss_cold ff_hot ff_hot_rc_slow ss_cold_rc_fast
 
 pending:
 	@echo "== signoff/pending"

@@ -36,6 +36,10 @@ BENCH_LEAKAGE = {
 # Rows that print one figure several times at one place, in this order
 REPEATS = {
     "csa_margin": ({"leakage": "1n"}, {"leakage": "10n"}),
+    # the model bench runs both leakages itself, 1 nA first (measure/model.py LEAKAGES)
+    "model_agreement": ({"leakage": "1n"}, {"leakage": "10n"}),
+    "asymptotic_shift": ({"leakage": "1n"}, {"leakage": "10n"}),
+    "rate_step": ({"leakage": "1n"}, {"leakage": "10n"}),
     "shaper_margin": ({"condition": "stage 1"}, {"condition": "stage 2"}),
 }
 

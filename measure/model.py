@@ -105,10 +105,7 @@ def _deck_runner(folder, header, netlist, ileak):
 def amp_surface(folder, header, netlist):
     """The error amplifier's output current over out and ve; the leakage does not reach it."""
     os.makedirs(folder, exist_ok=True)
-    # the deck appends one sweep after another, so an old file must go first
     grid_path = os.path.join(folder, "amp_grid.txt")
-    if os.path.exists(grid_path):
-        os.remove(grid_path)
     _deck_runner(folder, header, netlist, "1n")("amp_grid", {})
     return fit.amp_grid(*read_sweeps(grid_path))
 
@@ -164,7 +161,7 @@ def block_parameters(folder, header, netlist, ileak, grid):
 
 
 def read_sweeps(path):
-    """(out, ve, current) of the amplifier's nested sweeps, written by wrdata one after another."""
+    """(out, ve, current) of the amplifier's nested dc sweep (ve inner, out outer)."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     try:
@@ -296,7 +293,9 @@ def leakage_figures(folder, header, netlist, ileak, binary, grid):
     time, (out, marker) = read_table(os.path.join(folder, "train.txt"), 2)
     train_measure.check_marker(time, marker, timing)
     transistor = train_measure.measure(time, out, timing)
-    np.savetxt(os.path.join(folder, f"transistor_train_{ileak}.txt"), np.column_stack((time, out)), fmt="%.9e",
+    # the traces of the datasheet's plots go to the corner's folder, beside the other leakage's
+    corner_folder = os.path.dirname(folder)
+    np.savetxt(os.path.join(corner_folder, f"transistor_train_{ileak}.txt"), np.column_stack((time, out)), fmt="%.9e",
                header=" ".join(MODEL_HEADER), comments="")
 
     # model: one pulse, the row's train, the train without the late share, 5000 pulses, the rate step
@@ -311,7 +310,7 @@ def leakage_figures(folder, header, netlist, ileak, binary, grid):
 
     row = train_measure.Timing(FIRST, PERIOD, train_measure.ROW_PULSES)
     stop = FIRST + row.pulses * PERIOD + 2e-6
-    time, out = run_model(binary, arguments, folder, f"model_train_{ileak}", FIRST, PERIOD, row.pulses, stop)
+    time, out = run_model(binary, arguments, corner_folder, f"model_train_{ileak}", FIRST, PERIOD, row.pulses, stop)
     model = train_measure.measure(time, out, row)
 
     time, out = run_model(binary, fast_only, folder, "model_train_no_late", FIRST, PERIOD, row.pulses, stop)
@@ -323,7 +322,7 @@ def leakage_figures(folder, header, netlist, ileak, binary, grid):
     asymptotic = train_measure.measure(time, out, long)
 
     stop = FIRST + SLOW_PULSES * SLOW_PERIOD + STEP_PULSES * PERIOD + 2e-6
-    time, out = run_model(binary, arguments, folder, f"rate_step_{ileak}", FIRST, SLOW_PERIOD, SLOW_PULSES, stop, PERIOD, STEP_PULSES)
+    time, out = run_model(binary, arguments, corner_folder, f"rate_step_{ileak}", FIRST, SLOW_PERIOD, SLOW_PULSES, stop, PERIOD, STEP_PULSES)
     step = rate_step(time, out, FIRST, SLOW_PERIOD, SLOW_PULSES, PERIOD, STEP_PULSES)
 
     figures.update({

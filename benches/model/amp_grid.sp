@@ -1,5 +1,5 @@
 * model bench: output current of the holder's error amplifier against out and ve
-* The grid is dense near the baseline, where the gain is, and reaches the top of a pulse.
+* The grid reaches from 60 mV under V_BL to the top of a pulse.
 .param vbl=0.30
 .csparam vbl={vbl}
 
@@ -17,12 +17,9 @@ Vve xblh.ve 0 dc 0.3
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-set appendwrite
-foreach offset -60m -30m -15m -8m -4m -3m -2m -1.5m -1m -0.5m 0 0.5m 1m 1.5m 2m 3m 4m 8m 15m 30m 60m 100m 150m 200m 250m 300m
-  let level = vbl + $offset
-  alter Vsense dc = $&level
-  dc Vve 0 1.2 20m
-  let out_level = v(sense)
-  wrdata amp_grid.txt out_level i(Vve)
-end
+let low = vbl - 60m
+let high = vbl + 300m
+dc Vve 0 1.2 20m Vsense $&low $&high 5m
+let out_level = v(sense)
+wrdata amp_grid.txt out_level i(Vve)
 .endc

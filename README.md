@@ -101,7 +101,8 @@ Two commands do the set-up on a fresh machine, once the tools below are on the P
 
 The project needs these tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, KLayout with a Python that has its module (`$PYTHON_EXE`),
-Magic and Netgen (which signoff runs for LVS and extraction), and `signoff`, the sign-off
+Magic and Netgen (which signoff runs for LVS and extraction), Icarus Verilog
+(`iverilog -g2012` and `vvp`, run here with version 13) for the real-number model, and `signoff`, the sign-off
 command of this machine. Only a
 last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in
 signoff/pending, which CI prints. `make setup` installs NumPy and pytest with pip where they
@@ -117,6 +118,8 @@ Other targets, run outside CI:
 | `make crossings` | each block's shortest benches at the five crossings, and doc/crossings_table.rst |
 | `make train-500ns` | pulse and train at tt, ss_cold and ff_hot with the shaper's resistors 1.37 times longer |
 | `make quiet-train` | the train at ss_cold with no charge, the holder's own drift |
+| `make datasheet` | pulse, train and noise runs into build/datasheet and the datasheet's plots (needs matplotlib, which it installs with pip; `MODEL_RUN=folder` adds the model's two plots from a model bench run) |
+| `make datasheet-table TABLE_RUN="..."` | doc/datasheet_table.rst and doc/model_table.rst from a finished sign-off run in build/signoff |
 
 The oppoint bench has no row. It prints the holder's device currents (Idp, Idn, leakage on
 vl and vf) and needs `--schematic`, because signoff renumbers the devices of the extracted
@@ -146,7 +149,8 @@ must fail LVS.
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | plain ngspice testbenches, one for each bench of signoff/channel.toml |
 | measure/ | the measurements that the benches run after ngspice (Python) |
-| tests/ | pytest tests of the measurements, planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements and the model, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the channel and the holder, their locked limits, and the pending list |
 | layout/ | the holder's layout script |
+| model/ | the real-number SystemVerilog model of the channel (Icarus) |
 | doc/ | the design review (design_review.rst), the notes on design failures (design_failures.rst), the crossing runs (crossings.rst) and the layout picture |

@@ -14,6 +14,8 @@ Vfb vg fb dc 0
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 op
 print v(xblh.ve)
 ac dec 40 1k 100meg

@@ -17,6 +17,8 @@ Vve xblh.ve 0 dc 0.3
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 let low = vbl - 60m
 let high = vbl + 300m
 dc Vve 0 1.2 20m Vsense $&low $&high 5m

@@ -17,6 +17,8 @@ Vve xblh.ve 0 dc 0.3
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 dc Vve 0 0.8 1m
 wrdata buffer_maps.txt v(xblh.vl) v(xblh.vf) i(Vfb)
 .endc

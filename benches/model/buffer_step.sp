@@ -17,6 +17,8 @@ Vve xblh.ve 0 dc {ve_rest} pwl(0 {ve_rest} 10u {ve_rest} 10.005u {ve_rest + heig
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 tran 5n 250u 0 25n
 wrdata buffer_step.txt v(xblh.ve) v(xblh.vl) v(xblh.vf)
 .endc

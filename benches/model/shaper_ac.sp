@@ -23,6 +23,8 @@ Iac 0 vg dc 0 ac 1
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
+* dc methods first, then a 3 ms power-up as the operating point if they fail
+optran 1 1 1 1u 3m 0
 op
 print v(out)
 ac dec 40 100 10meg

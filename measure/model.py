@@ -45,13 +45,14 @@ MN_WINDOWS = ((35e-6, 59.9e-6), (100e-6, 199.9e-6))
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|unknown model type|no simulations run", re.IGNORECASE)
 
 
-def spice_deck(body_path, header, netlist, params, base=None):
-    """A deck of the kit's header, the cells, a body (includes inlined) and its parameters.
+def spice_deck(body_path, header, netlist, params, base=None, extra=()):
+    """A deck of the kit's header, the cells, a body (includes inlined), extra lines and parameters.
 
     The body's includes are read relative to base, or to the body's own folder.
     """
     lines = [f"* model bench: {os.path.basename(body_path)}", f'.include "{header}"', f'.include "{netlist}"']
     lines += _inline(body_path, base or os.path.dirname(body_path))
+    lines += list(extra)
     # the last definition of a parameter holds, so these override the body's defaults
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines.append(".end")
@@ -102,12 +103,55 @@ def _deck_runner(folder, header, netlist, ileak):
     return deck
 
 
+# the amplifier's grid: out about V_BL up to the top of a pulse, and ve from rail to rail
+GRID_OUT = np.array([-60, -40, -25, -15, -10, -7, -5, -4, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 4, 5, 7,
+                     10, 15, 25, 40, 60, 100, 150, 200, 250, 300]) * 1e-3 + VBL
+GRID_VE = np.round(np.arange(0.0, 1.2001, 0.025), 6)
+GRID_HOLD = 1e-6
+GRID_EDGE = 20e-9
+# the current is read over the last part of each hold, once the amplifier's own nodes settle
+GRID_READ = 0.3e-6
+
+
+def grid_sources(out_levels, ve_levels, hold=GRID_HOLD, edge=GRID_EDGE):
+    """PWL lines that walk out and ve through the grid, ve up and down in turn, so no step is large."""
+    points = [(out, ve) for row, out in enumerate(out_levels) for ve in (ve_levels if row % 2 == 0 else ve_levels[::-1])]
+    sense, force = [], []
+    for k, (out, ve) in enumerate(points):
+        start = k * hold
+        sense += [f"{start + (edge if k else 0):.9g} {out:.9g}", f"{start + hold:.9g} {out:.9g}"]
+        force += [f"{start + (edge if k else 0):.9g} {ve:.9g}", f"{start + hold:.9g} {ve:.9g}"]
+    lines = [f"Vsense sense 0 pwl({' '.join(sense[:2])}", *[f"+ {item}" for item in sense[2:]], "+ )"]
+    lines += [f"Vve xblh.ve 0 pwl({' '.join(force[:2])}", *[f"+ {item}" for item in force[2:]], "+ )"]
+    return lines, points
+
+
+def read_grid(time, current, points, hold=GRID_HOLD, read=GRID_READ):
+    """The amplifier's output current at each grid point, as the matrix over (out, ve)."""
+    values = []
+    for k in range(len(points)):
+        stop = (k + 1) * hold
+        values.append(window_mean(time, current, stop - read, stop))
+    out_levels = sorted({out for out, _ in points})
+    ve_levels = sorted({ve for _, ve in points})
+    matrix = np.empty((len(out_levels), len(ve_levels)))
+    for (out, ve), value in zip(points, values):
+        matrix[out_levels.index(out), ve_levels.index(ve)] = value
+    return np.array(out_levels), np.array(ve_levels), matrix
+
+
 def amp_surface(folder, header, netlist):
     """The error amplifier's output current over out and ve; the leakage does not reach it."""
     os.makedirs(folder, exist_ok=True)
-    grid_path = os.path.join(folder, "amp_grid.txt")
-    _deck_runner(folder, header, netlist, "1n")("amp_grid", {})
-    return fit.amp_grid(*read_sweeps(grid_path))
+    sources, points = grid_sources(GRID_OUT, GRID_VE)
+    text = spice_deck(os.path.join(BLOCK_DECKS, "amp_grid.sp"), header, netlist,
+                      {"ileak": "1n", "grid_points": len(points)}, extra=sources)
+    log = run_spice(folder, "amp_grid", text)
+    if read_values(log, ["grid_points"])["grid_points"] != len(points):
+        raise MeasureError(f"{log}: the deck ran another number of grid points")
+    time, (sense, ve, current) = read_table(os.path.join(folder, "amp_grid.txt"), 3)
+    # i(Vve) is the current into the source, which is what the amplifier drives into ve
+    return read_grid(time, current, points)
 
 
 def block_parameters(folder, header, netlist, ileak, grid):
@@ -158,21 +202,6 @@ def block_parameters(folder, header, netlist, ileak, grid):
         "mo_curve": mo_curve, "mo_slope": mo_slope, "vl_rest": vl_rest, "vf_rest": vf_rest,
         "mp_slew": mp_slew, "mp_slope": mp_slope, "mn_slew": mn_slew, "mn_slope": mn_slope, "coupling": coupling,
     }
-
-
-def read_sweeps(path):
-    """(out, ve, current) of the amplifier's nested dc sweep (ve inner, out outer)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable table ({error})") from error
-    if data.shape[1] != 4 or data.shape[0] < 4 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: expected four columns of numbers (ve, out, ve, current)")
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise MeasureError(f"{path}: the two scale columns differ")
-    return data[:, 1], data[:, 0], data[:, 3]
 
 
 def _rising(x, y, least=1e-5):

@@ -259,22 +259,6 @@ def coupling(time, ve, vl, at, span=20e-9):
     return float((after[1] - before[1]) / change)
 
 
-def amp_grid(out, ve, current):
-    """The error amplifier's output current as a matrix over (out, ve), from nested sweeps."""
-    out, ve, current = (np.asarray(a, dtype=float) for a in (out, ve, current))
-    _finite(out, ve, current)
-    columns = int(np.argmax(out != out[0])) if np.any(out != out[0]) else out.size
-    if columns < 2 or out.size % columns or out.size // columns < 2:
-        raise MeasureError("the amplifier's sweep is not a grid of out and ve")
-    out_axis = out[::columns]
-    ve_axis = ve[:columns]
-    if np.any(np.diff(out_axis) <= 0) or np.any(np.diff(ve_axis) <= 0):
-        raise MeasureError("the amplifier's grid does not rise along out and ve")
-    if not np.allclose(ve.reshape(-1, columns), ve_axis) or not np.allclose(out.reshape(-1, columns), out_axis[:, None]):
-        raise MeasureError("the amplifier's sweeps do not share their points")
-    return out_axis, ve_axis, current.reshape(-1, columns)
-
-
 def amp_rest(out_axis, ve_axis, current, ve_rest):
     """Rest input, gain Gd, conductances and output limits of the amplifier at ve_rest."""
     at_rest = np.array([np.interp(ve_rest, ve_axis, row) for row in current])

@@ -1,7 +1,7 @@
 // A measured surface z(x, y) on a grid, read as "x y z" lines from the file named by
 // +OPTION=path, x the outer sweep; bilinear between points and held at the grid's edges.
 
-module surface #(parameter OPTION = "surface", parameter SIZE = 4096) (
+module surface #(parameter OPTION = "surface", parameter SIZE = 16384) (
   input  real x,
   input  real y,
   output real z,

@@ -64,19 +64,26 @@ def test_spice_deck_inlines_and_overrides(tmp_path):
         model.spice_deck(str(tmp_path / "missing.sp"), "/h", "/n", {})
 
 
-def test_read_sweeps_refuses_garbled_files(tmp_path):
-    path = tmp_path / "amp_grid.txt"
-    path.write_text("0 0.3 0 1e-9\n0.02 0.3 0.02 2e-9\n0 0.31 0 3e-9\n0.02 0.31 0.02 4e-9\n")
-    out, ve, current = model.read_sweeps(str(path))
-    assert list(out) == [0.3, 0.3, 0.31, 0.31] and list(ve) == [0, 0.02, 0, 0.02]
-    path.write_text("0 0.3 0 1e-9\n0.02 0.3 0.03 2e-9\n0 0.31 0 3e-9\n0.02 0.31 0.02 4e-9\n")
-    with pytest.raises(MeasureError, match="scale"):
-        model.read_sweeps(str(path))
-    path.write_text("0 0.3 0 1e-9\n0.02 0.3 nope 2e-9\n")
-    with pytest.raises(MeasureError):
-        model.read_sweeps(str(path))
-    with pytest.raises(MeasureError, match="no such file"):
-        model.read_sweeps(str(tmp_path / "none.txt"))
+def test_grid_sources_walk_the_grid_in_turn():
+    lines, points = model.grid_sources(np.array([0.29, 0.30, 0.31]), np.array([0.1, 0.2]), hold=1e-6, edge=20e-9)
+    assert points == [(0.29, 0.1), (0.29, 0.2), (0.30, 0.2), (0.30, 0.1), (0.31, 0.1), (0.31, 0.2)]
+    sense = " ".join(line.lstrip("+ ") for line in lines[: len(lines) // 2])
+    assert sense.startswith("Vsense sense 0 pwl(0 0.29 1e-06 0.29 1.02e-06 0.29") and sense.endswith(")")
+
+
+def test_read_grid_known_currents():
+    out_levels, ve_levels = np.array([0.29, 0.31]), np.array([0.1, 0.2, 0.3])
+    _, points = model.grid_sources(out_levels, ve_levels, hold=1e-6)
+    time = np.arange(0, len(points) * 1e-6 + 1e-9, 10e-9)
+    # a point holds up to the end of its hold, as the staircase does
+    index = np.clip(np.ceil(time / 1e-6 - 1e-9).astype(int) - 1, 0, len(points) - 1)
+    current = np.array([1e-6 * (points[k][0] - 0.3) - 1e-7 * points[k][1] for k in index])
+    out_axis, ve_axis, matrix = model.read_grid(time, current, points, hold=1e-6)
+    assert list(out_axis) == [0.29, 0.31] and list(ve_axis) == [0.1, 0.2, 0.3]
+    assert matrix[0, 2] == pytest.approx(-1e-8 - 3e-8, rel=1e-6)
+    assert matrix[1, 0] == pytest.approx(1e-8 - 1e-8, abs=1e-15)
+    with pytest.raises(MeasureError, match="outside the run"):
+        model.read_grid(time[: time.size // 2], current[: time.size // 2], points, hold=1e-6)
 
 
 def test_run_spice_fails_on_an_ngspice_error(tmp_path):

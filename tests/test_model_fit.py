@@ -160,19 +160,17 @@ def test_coupling_known_share():
         fit.coupling(time, ve, vl, 0.2e-6)
 
 
-def amp_sweeps(transconductance=6.7e-6, conductance=-4e-8, out_rest=0.3002, ve_rest=0.294):
+def amp_matrix(transconductance=6.7e-6, conductance=-4e-8, out_rest=0.3002, ve_rest=0.294):
     out_axis = np.array([0.24, 0.28, 0.295, 0.299, 0.300, 0.3005, 0.301, 0.305, 0.33, 0.4, 0.6])
     ve_axis = np.linspace(0, 1.2, 61)
-    out = np.repeat(out_axis, ve_axis.size)
-    ve = np.tile(ve_axis, out_axis.size)
+    out, ve = np.meshgrid(out_axis, ve_axis, indexing="ij")
     drive = 1e-6 * np.tanh(transconductance * (out - out_rest) / 1e-6)
     rails = 1e-5 * (np.maximum(0, 0.05 - ve) - np.maximum(0, ve - 1.0))
-    return out, ve, drive + conductance * (ve - ve_rest) + rails
+    return out_axis, ve_axis, drive + conductance * (ve - ve_rest) + rails
 
 
 def test_amp_rest_known_gain():
-    grid = fit.amp_grid(*amp_sweeps())
-    amp = fit.amp_rest(*grid, 0.294)
+    amp = fit.amp_rest(*amp_matrix(), 0.294)
     assert amp["out_rest"] == pytest.approx(0.3002, abs=2e-6)
     assert amp["gain"] == pytest.approx(6.7e-6 / 4e-8, rel=0.01)
     # at out = 0.24 the pair sinks 0.383 uA, which the lower rail takes 12.8 mV above ground
@@ -180,13 +178,8 @@ def test_amp_rest_known_gain():
     assert 1.0 < amp["high"] < 1.1
 
 
-def test_amp_rest_refuses_wrong_sign_and_garbled_grid():
-    grid = fit.amp_grid(*amp_sweeps(conductance=4e-8))
+def test_amp_rest_refuses_the_wrong_sign():
     with pytest.raises(MeasureError, match="wrong sign"):
-        fit.amp_rest(*grid, 0.294)
-    out, ve, current = amp_sweeps()
-    with pytest.raises(MeasureError):
-        fit.amp_grid(out[:-3], ve[:-3], current[:-3])
-    current[7] = np.inf
-    with pytest.raises(MeasureError):
-        fit.amp_grid(out, ve, current)
+        fit.amp_rest(*amp_matrix(conductance=4e-8), 0.294)
+    with pytest.raises(MeasureError, match="never"):
+        fit.amp_rest(*amp_matrix(out_rest=0.7), 0.294)

@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns \
-	datasheet datasheet-table clean
+	datasheet datasheet-plots datasheet-table clean
 
 # the measurements' Python packages, where they are missing
 setup:
@@ -100,6 +100,16 @@ datasheet: setup layout
 	  > build/datasheet/noise.log 2>&1 || { tail -n 20 build/datasheet/noise.log; exit 1; }
 	$(PYTHON) doc/datasheet_plots.py --run "$(PLOT_RUN)" --pulse build/datasheet/pulse --train build/datasheet/train \
 	  --noise build/datasheet/noise $(if $(MODEL_RUN),--model $(MODEL_RUN))
+
+# the same plots, and the model's two, from a finished sign-off run of the channel (PLOT_FROM,
+# for example build/signoff/channel), named by PLOT_RUN
+PLOT_FROM ?=
+
+datasheet-plots:
+	@test -n "$(PLOT_FROM)" || { echo 'give PLOT_FROM, the folder of a finished signoff run of the channel' >&2; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/datasheet_plots.py --run "$(PLOT_RUN)" --pulse $(PLOT_FROM) --train $(PLOT_FROM) \
+	  --noise $(PLOT_FROM) --model $(PLOT_FROM)/spec/model/tt
 
 # doc/datasheet_table.rst and doc/model_table.rst from a finished run of both configurations,
 # named by TABLE_RUN

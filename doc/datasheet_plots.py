@@ -13,8 +13,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import train
-from measure.model_waves import ENVELOPE_BIN, lowest_per_bin, read_model
+from measure import model, train
+from measure.model_waves import read_model
 from measure.pulse import CHARGE_START
 from measure.waves import MeasureError, read_table
 
@@ -121,10 +121,14 @@ def rate_step(folder, path, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for leakage, colour in zip(MODEL_LEAKAGES, ("black", "tab:red")):
         time, out = read_model(os.path.join(folder, f"rate_step_{leakage}.txt"))
-        centres, levels = lowest_per_bin(time, out)
-        axes.plot(centres * 1e6, levels * 1e3, color=colour, linewidth=1.2, label=amps(leakage))
-    axes.set_xlabel("time (µs)")
-    axes.set_ylabel(f"least out in each {ENVELOPE_BIN * 1e6:g} µs (mV)")
+        slow = train.Timing(model.FIRST, model.SLOW_PERIOD, model.SLOW_PULSES)
+        fast = train.Timing(model.FIRST + model.SLOW_PULSES * model.SLOW_PERIOD, model.PERIOD, model.STEP_PULSES)
+        starts = np.concatenate([timing.first + timing.period * np.arange(timing.pulses) for timing in (slow, fast)])
+        levels = np.concatenate([baselines(time, out, timing) for timing in (slow, fast)])
+        axes.plot(starts * 1e3, levels, color=colour, linewidth=1.2, marker=".", markersize=2, label=amps(leakage))
+    axes.axvline(fast.first * 1e3, color="grey", linewidth=0.5)
+    axes.set_xlabel("time of the pulse (ms); 20 kHz, then 500 kHz from the grey line")
+    axes.set_ylabel("out 1.75 to 1.95 µs after the pulse (mV)")
     axes.set_title("Model baseline as the rate steps from 20 to 500 kHz")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)

@@ -1,4 +1,4 @@
-"""Waveform files of the model bench: "time_s out_v" tables and the baseline of a rate step."""
+"""Waveform files of the model bench: "time_s out_v" tables."""
 
 import os
 
@@ -7,10 +7,6 @@ import numpy as np
 from measure.waves import MeasureError
 
 MODEL_HEADER = ["time_s", "out_v"]
-
-# The rate step has no pulse times in its file, so its baseline is read as the least out in
-# bins of two periods at 500 kHz, which is out just before a pulse.
-ENVELOPE_BIN = 4e-6
 
 
 def read_model(path):
@@ -32,17 +28,3 @@ def read_model(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the time does not rise")
     return data[:, 0], data[:, 1]
-
-
-def lowest_per_bin(time, out, width=ENVELOPE_BIN):
-    """Least out in each bin of the given width, as (bin centres, levels)."""
-    edges = np.arange(time[0], time[-1] + width / 2, width)
-    if edges.size < 3:
-        raise MeasureError(f"the run is {time[-1] - time[0]:g} s long, too short for bins of {width:g} s")
-    index = np.searchsorted(edges, time, side="right") - 1
-    keep = index < edges.size - 1
-    levels = np.full(edges.size - 1, np.inf)
-    np.minimum.at(levels, index[keep], out[keep])
-    if not np.all(np.isfinite(levels)):
-        raise MeasureError(f"a bin of {width:g} s holds no sample")
-    return (edges[:-1] + edges[1:]) / 2, levels

@@ -57,18 +57,23 @@ def save(figure, path, run):
     print(f"{path}: {os.path.getsize(path) // 1024} kB")
 
 
+def finish(figure, axes, path, run, xlabel, ylabel, title, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    if legend:
+        axes.legend(fontsize=8)
+    save(figure, path, run)
+
+
 def pulse_corners(folder, path, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in PULSE_CORNERS:
         time, (out, _, _) = read_table(run_file(folder, "pulse", f"{corner}_ileak_{LEAKAGE}", "pulse.txt"), 3)
         axes.plot((time - CHARGE_START) * 1e6, out * 1e3, color=COLOURS[corner], linewidth=1, label=corner)
     axes.set_xlim(-0.2, 2.0)
-    axes.set_xlabel("time after the charge (µs)")
-    axes.set_ylabel("out (mV)")
-    axes.set_title("One 10 fC pulse, 1 nA leakage")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path, run)
+    finish(figure, axes, path, run, "time after the charge (µs)", "out (mV)", "One 10 fC pulse, 1 nA leakage")
 
 
 def train_baseline(folder, path, run):
@@ -80,12 +85,7 @@ def train_baseline(folder, path, run):
         train.check_marker(time, marker, timing)
         level = baselines(time, out, timing)
         axes.plot(np.arange(1, timing.pulses + 1), level, color=COLOURS[corner], linewidth=1.2, label=corner)
-    axes.set_xlabel("pulse")
-    axes.set_ylabel("out 1.75 to 1.95 µs after the pulse (mV)")
-    axes.set_title("Baseline over 256 pulses of 10 fC at 500 kHz, 1 nA leakage")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path, run)
+    finish(figure, axes, path, run, "pulse", "out 1.75 to 1.95 µs after the pulse (mV)", "Baseline over 256 pulses of 10 fC at 500 kHz, 1 nA leakage")
 
 
 def noise_spectrum(folder, path, run):
@@ -94,11 +94,7 @@ def noise_spectrum(folder, path, run):
         raise MeasureError("the noise spectrum holds a frequency or density that is not positive")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(frequency, density * 1e9, color="black", linewidth=1.2)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/√Hz)")
-    axes.set_title("Output noise density at tt, 6 pF and 1 nA")
-    axes.grid(True, which="both", linewidth=0.3)
-    save(figure, path, run)
+    finish(figure, axes, path, run, "frequency (Hz)", "output noise (nV/√Hz)", "Output noise density at tt, 6 pF and 1 nA", legend=False)
 
 
 def model_train(folder, path, run):
@@ -109,12 +105,7 @@ def model_train(folder, path, run):
             level = baselines(time, out, MODEL_TRAIN)
             label = f"{'transistors' if kind == 'transistor' else 'model'}, {amps(leakage)}"
             axes.plot(np.arange(1, MODEL_TRAIN.pulses + 1), level, style, color=colour, linewidth=1.2, label=label)
-    axes.set_xlabel("pulse")
-    axes.set_ylabel("out 1.75 to 1.95 µs after the pulse (mV)")
-    axes.set_title("Baseline over 256 pulses, model and transistors")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path, run)
+    finish(figure, axes, path, run, "pulse", "out 1.75 to 1.95 µs after the pulse (mV)", "Baseline over 256 pulses, model and transistors")
 
 
 def rate_step(folder, path, run):
@@ -127,12 +118,7 @@ def rate_step(folder, path, run):
         levels = np.concatenate([baselines(time, out, timing) for timing in (slow, fast)])
         axes.plot(starts * 1e3, levels, color=colour, linewidth=1.2, marker=".", markersize=2, label=amps(leakage))
     axes.axvline(fast.first * 1e3, color="grey", linewidth=0.5)
-    axes.set_xlabel("time of the pulse (ms); 20 kHz, then 500 kHz from the grey line")
-    axes.set_ylabel("out 1.75 to 1.95 µs after the pulse (mV)")
-    axes.set_title("Model baseline as the rate steps from 20 to 500 kHz")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    save(figure, path, run)
+    finish(figure, axes, path, run, "time of the pulse (ms); 20 kHz, then 500 kHz from the grey line", "out 1.75 to 1.95 µs after the pulse (mV)", "Model baseline as the rate steps from 20 to 500 kHz")
 
 
 def main(argv=None):

@@ -62,8 +62,9 @@ slow passives, 70 C, 1.08 V) and ss_cold_rc_fast (slow devices with fast passive
 Main figures
 ------------
 
-The figures of this section come from the CI run of commit 04c7d2d. The holder runs as its
-netlist extracted from the layout, with the other blocks schematic.
+The figures of this section come from the CI run of commit 64c2b9d, in which both
+configurations end SIGNOFF PASS. The holder runs as its netlist extracted from the layout,
+with the other blocks schematic.
 
 .. table:: Figures at the typical corner
 
@@ -90,24 +91,26 @@ gives the worst figure of each row and the second every figure at every corner a
 The Source column says which netlists ran. "extracted holder" is the holder's extracted
 netlist inside the schematic channel, which is how every testbench that contains the holder
 runs. "schematic" marks the benches that contain no holder (the CSA and shaper stability and
-the bias start-up). The holder alone, in its own configuration, is fully extracted. The
-model's three rows stand pending, because the behavioural model is not built yet.
+the bias start-up). The holder alone, in its own configuration, is fully extracted. "model"
+marks the rows of the model bench, whose transistor train also runs the extracted holder.
+The two stretch rows gate nothing and are unmet (see Model below).
 
 .. include:: datasheet_table.rst
 
 Waveforms
 ---------
 
-The plots come from ``make datasheet``, which runs the pulse, train and noise testbenches with
-``signoff sim`` and draws them with doc/datasheet_plots.py. Each picture names its generator
-and its run in a PNG text chunk. Every run has the holder extracted and the other blocks
-schematic, with 1 nA of leakage.
+The plots are drawn by doc/datasheet_plots.py from the run folders of the CI run of commit
+64c2b9d (``make datasheet-plots``). ``make datasheet`` draws the same plots from fresh
+``signoff sim`` runs instead. Each picture names its generator and its run in a PNG text
+chunk. Every run has the holder extracted and the other blocks schematic, with 1 nA of
+leakage.
 
 .. figure:: pulse_corners.png
 
    One 10 fC pulse at the five corners. The corners with fast passives peak near 320 ns and
-   those with slow passives near 470 ns (the peaking rows of the table). From the signoff sim
-   runs of commit 03fb412, extracted holder.
+   those with slow passives near 470 ns (the peaking rows of the table). From the CI run of
+   commit 64c2b9d, extracted holder.
 
 What is left of a pulse 1.85 µs after the charge is 0.77 to 1.91 mV over the five corners
 (tail_mv, printed by the pulse testbench in the same runs). That remainder, present when the
@@ -116,8 +119,8 @@ next pulse of a 500 kHz train arrives, sets where the holder parks the baseline 
 .. figure:: train_baseline.png
 
    Baseline over the 256-pulse train at tt, ss_cold and ff_hot, read as out averaged over
-   1.75 to 1.95 µs after each pulse, the window of the shift row. From the signoff sim runs of
-   commit 03fb412, extracted holder.
+   1.75 to 1.95 µs after each pulse, the window of the shift row. From the CI run of commit
+   64c2b9d, extracted holder.
 
 The level after the first pulse sits above the resting baseline by the first pulse's own tail.
 Over the next few tens of pulses the holder pulls the baseline down to a steady level, and the
@@ -126,11 +129,116 @@ at ss_cold, which has the slowest shaper of them.
 
 .. figure:: noise_spectrum.png
 
-   Output noise density at out at tt, with 6 pF and 1 nA at the input. From the signoff sim
-   run of commit 03fb412 (noise testbench), extracted holder.
+   Output noise density at out at tt, with 6 pF and 1 nA at the input. From the CI run of
+   commit 64c2b9d (noise testbench), extracted holder.
 
 The same run prints 1,160 µV rms at out over 100 Hz to 100 MHz, and the noise testbench
 divides it by the pulse height per electron for the ENC of 354 e.
 
+Model
+-----
+
+The real-number model in model/ is SystemVerilog, run in Icarus with a 5 ns step. It has one
+module a block, and each takes its parameters from ngspice runs of the transistor blocks at
+the same corner and leakage, with the holder extracted. The model bench (measure/model.py)
+makes those runs, fits the parameters, reruns the 256-pulse train on the transistors and then
+runs the model on the same train, on 5,000 pulses and on a rate step.
+
+.. table:: Blocks of the model
+
+   ==================  ===================  ===========================================  ===========================
+   Block               File                 Equation                                     Parameters from
+   ==================  ===================  ===========================================  ===========================
+   CSA and pole-zero   model/csa.sv         i(vg) = N Σ a_k i_k, i_k' = (i − i_k)/τ_k    charge into a held vg
+   Shaper              model/shaper.sv      R_T over two second-order sections           ac of out / i(vg)
+   Error amplifier     model/error_amp.sv   C dve/dt = i(out, ve)                        ve forced over a grid, ac
+   MP on C1            model/buffer.sv      C1 dvl/dt = Idp (1 − e^((vl−ve−Vsg0)/nVT))   ve stepped by 60 mV
+   MN on C2            model/buffer.sv      C2 dvf/dt = Idn (e^((vl−vf−Vgs0)/nVT′) − 1)  the same steps
+   Mo                  model/buffer.sv      the holder's current against vf              dc sweep of ve
+   ==================  ===================  ===========================================  ===========================
+
+The slow charge paths (τ_k of 1 µs and more) are the late share, the charge that the CSA's
+finite gain leaves on its input and passes on over microseconds. The shaper needs four poles,
+because its two amplifier stages add one near 40 ns to the three of the CR-RC², and two of
+them form a pair with Q near 0.54. The error amplifier is its measured output current into
+its output capacitance, and not a gain with one pole. During a pulse its tail current lifts ve
+by half a volt within 100 ns, and a linear pole of about 1 µs missed the shift by a factor of
+four (doc/design_failures.rst). Gd and the output limits follow from the same surface. Both
+followers keep their subthreshold laws, which the model steps in closed form, so MP charges
+C1 at no more than Idp/C1 and pulls it down exponentially harder as ve falls. The fitted slew
+rate is 5.9 mV/µs at tt, not the 8 mV/µs of Idp on the drawn C1, because vl also carries
+about 70 fF of wiring and MP's own capacitance (the oppoint bench gives Idp = 1.59 nA at tt
+on the schematic).
+
+The tables below come from the model bench of the CI run of commit 64c2b9d, at the five
+corners and both leakages. The model's shift after 256 pulses agrees with the transistors'
+within 0.41 mV (ff_hot_rc_slow, 1 nA), against the 2 mV of the agreement row. It is 0.31 mV
+there with 10 nA and at most 0.25 mV at the other corners. The model reads the shift slightly
+more negative at every corner but ss_cold_rc_fast with 1 nA.
+
+The third table shows how the shift follows the pulse's tail. On the transistors the shift
+plus the tail that the next pulse meets (tail_mv of the pulse bench) is −1.8 to −5.1 mV, and
+in the model −1.8 to −5.0 mV, with the model's tail within 0.24 mV of the transistors'. That
+remainder is the holder's own term. While out stays above V_BL between pulses, MP cannot pull
+vl down, so vl climbs over the first 10 to 15 pulses, MN lifts vf exponentially, and vf then
+falls back only at Idn/C2. The baseline therefore parks below V_BL by about nVT/Gd times the
+logarithm of the pulse's slope, as finding 1 of the design review has it. A run of the model
+with its slow charge paths removed shows what the CSA's late share adds: −0.7 to −1.8 mV of
+shift for 0.5 to 1.7 mV of late tail, 1.0 to 1.4 times as much. At tt the model's tail at
+1.85 µs is almost all late share (1.09 of 1.12 mV), and its shaper alone leaves 0.04 mV there,
+against 0.38 mV for the ideal CR-RC² of the built time constants that the pulse bench
+subtracts. The fitted poles include a pair with Q near 0.54 and a pole near 40 ns, which the
+ideal shape lacks. The slow residue that the pulse bench prints therefore understates the late
+share, and reads negative at ss_cold with both leakages and at ff_hot_rc_slow with 1 nA.
+
+The model has settled by pulse 256 at every corner (at tt within about 100 pulses, in a hand
+run of the model on 5,000 pulses), so its shift after 5,000 pulses equals the 256-pulse shift
+within 0.01 mV. The rate step from 20 kHz to 500 kHz moves the
+baseline by that shift less the small one at 20 kHz. Both stretch rows ask for 4 mV. They are
+met at ff_hot, at ss_cold_rc_fast and at tt with 10 nA (−2.4 to −3.8 mV), and missed at the
+other five places, by up to −7.2 mV after 5,000 pulses and −7.5 mV on the rate step.
+
+.. include:: model_table.rst
+
+.. figure:: model_train.png
+
+   Baseline over the 256-pulse train at tt, model and transistors, read as the shift row reads
+   it. From the model bench of the CI run of commit 64c2b9d.
+
+.. figure:: rate_step.png
+
+   The model's baseline as the rate steps from 20 kHz to 500 kHz at tt. From the model bench
+   of the CI run of commit 64c2b9d.
+
 Error budget
 ------------
+
+The baseline about V_BL is the sum of four terms. Each is taken at its worst corner and
+leakage from the CI run of commit 64c2b9d.
+
+.. table:: Error budget of the baseline
+
+   ===================  ========  ===============  ===================================================  ======
+   Term                 Worst     Where            Source                                               Limit
+   ===================  ========  ===============  ===================================================  ======
+   Amplifier offset     3.86 mV   ss_cold, 1.08 V  mismatch, mean + 3σ of 30 samples, extracted holder   30 mV
+   Leakage, 1 to 10 nA  0.80 mV   ss_cold          leakage row, extracted holder                        3 mV
+   Rate shift           7.53 mV   ss_cold, 1 nA    model, rate step to 500 kHz                          8 mV
+   Noise                3.48 mV   tt               3 × 1.16 mV rms from .noise, extracted holder        none
+   Linear sum           15.7 mV
+   Root sum of squares  9.2 mV
+   ===================  ========  ===============  ===================================================  ======
+
+The rate term is the largest figure of the train and the model. The transistor train's worst
+is −6.94 mV (ss_cold, 1 nA), the model's 5,000-pulse shift −7.17 mV (ff_hot_rc_slow, 1 nA)
+and its rate step −7.53 mV (ss_cold, 1 nA). Its limit of 8 mV is the shift row's, which holds
+the 256-pulse train. The noise term is the rms noise at out over 100 Hz to 100 MHz, 1.16 mV
+at tt, which is the ENC of 354 e times the gain, taken three times as a peak. The
+specification sets the ENC at tt alone, so no other corner was run for it. The offset is
+untrimmed.
+
+Each term meets its own limit, and the linear sum of 15.7 mV stays well inside the 41 mV of
+the offset, leakage and shift limits together. The sum is larger than the 8 mV that the
+shift row allows for the rate term alone. The terms do not share a worst case (the offset
+is a sample of the mismatch, the noise a peak at one instant), so their root sum of squares,
+9.2 mV, is the likelier spread.

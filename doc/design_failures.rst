@@ -257,6 +257,16 @@ Error amplifier as a gain with one pole
    top of a pulse, into the output capacitance that gives the measured pole. The shift came to
    −4.60 mV against −4.54 mV.
 
+Amplifier grid stalled at ss_cold
+   The first grid forced ve with a source and swept it in dc, 26 sweeps of 61 points. At tt
+   it took 35 s, but at ss_cold every sweep started from a failed operating point, and the
+   grid took about 13 minutes. A single two-dimensional sweep and a sweep of dc loads on ve
+   failed the same way (22 to 32 transient operating points each, about 4 minutes). The grid
+   is now one transient: out and ve step through it as staircases, ve up and down in turn,
+   each point held 1 µs. It runs in 111 s at ss_cold with one operating point, and at tt it
+   gives Gd 164.7 against 165.0 from the dc grid (hand runs in ``build/mdl`` and
+   ``build/mdl_ss``).
+
 Shaper fitted with three poles
    A three-pole fit of the shaper's impedance up to 2 MHz missed it by 2.5 % and gave a
    complex pair, because the two amplifier stages add a pole near 42 ns. The fit now has four

@@ -68,8 +68,14 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
      - The model's MP was a pure slew limiter.
      - It drops the logarithmic term of finding 1, a gap of 2.4 to 3.2 mV.
      - blocks model_agreement
-     - Both followers modelled by their subthreshold laws.
-     - Not built yet: the model is pending.
+     - Both followers modelled by their subthreshold laws, stepped in closed form at 5 ns,
+       with their slew, slope and τ taken from a block run that steps ve up, then down by
+       60 mV (benches/model/buffer_step.sp).
+     - model in the CI run of commit 64c2b9d: the 256-pulse shift agrees with the
+       transistors' within 0.41 mV at every corner and leakage (0.02 to 0.41 mV).
+       tests/test_model.py runs the model's buffer in Icarus and checks that vl relaxes with
+       τ1 after a 2 mV step, rises at the slew rate after a 60 mV step and falls far faster
+       after a 120 mV step down.
    * - 6
      - The train bench settled for only 0.3 ms.
      - At ss_cold vf is still 2.7 mV high at pulse 1 and the shift reads +1 mV instead of
@@ -91,7 +97,8 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
        took 565 s on eight cores and 69.5 CPU minutes, both configurations and the planted
        faults included, over the plan's 60 (signoff/pending). A second run of the same
        circuits, commit a760a07, gave the same figures in 702 s and 85.5 CPU minutes. The ten trains take about
-       19 CPU minutes. A 50 ns step limit would save a quarter of that but read the shift
+       19 CPU minutes. With the model bench, the CI run of commit 64c2b9d took 1,911 s and
+       181 CPU minutes (user time), the model bench 15 to 18 minutes a corner. A 50 ns step limit would save a quarter of that but read the shift
        0.2 mV less negative at ss_cold and tt, so it was not taken. CI runs on eight cores,
        so no two-core timing is kept.
    * - 8
@@ -126,8 +133,13 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
        the residue is over 0.5 mV at tt (0.59 mV, 1 nA), ff_hot (0.74 and 0.67 mV) and
        ss_cold_rc_fast (0.86 mV, 1 nA), which stays in signoff/pending, and at most
        0.49 mV elsewhere. The shift is −2.4 to
-       −6.9 mV, worst at ss_cold with 1 nA, where the tail is 1.9 mV. The model is not
-       built yet.
+       −6.9 mV, worst at ss_cold with 1 nA, where the tail is 1.9 mV. The model bench of the
+       CI run of commit 64c2b9d reproduces the rest: the shift plus the tail is −1.8 to
+       −5.1 mV on the transistors and −1.8 to −5.0 mV in the model, whose tail is within
+       0.24 mV of the transistors'. It is the holder's own term (MP cannot pull vl down
+       while out stays above V_BL, and vf falls back only at Idn/C2). Without its slow charge
+       paths the model's shift is 0.7 to 1.8 mV smaller, 1.0 to 1.4 times the late share's
+       tail (doc/datasheet.rst, Model).
    * - 11
      - Passives against transistors were not budgeted.
      - Fast devices with slow passives at 70 C and 1.08 V gave gain 12.2 mV/fC, peaking

@@ -26,15 +26,18 @@ discharges C2 at most at Idn/C2, so fast pulses barely move the baseline while s
 
 ## Results
 
-The figures below come from the CI run of commit 288788d (`bash .ci/run` on a fresh clone,
-with `signoff run` on signoff/channel.toml ending SIGNOFF OPEN and on signoff/blh.toml ending
-SIGNOFF PASS). Each row gives the worst figure over the five locked corners (tt, ss_cold,
-ff_hot, ff_hot_rc_slow and ss_cold_rc_fast) and, where the row runs at both, 1 and 10 nA of
-leakage, and the range of all its figures. Every bench that holds the holder (pulse, train,
-leakage, mismatch, loop, startup, noise and power) runs its netlist extracted from the
-layout, with the other blocks schematic. csa_loop, shaper_loop and bias_startup hold no
-holder and are schematic. The offset row of the holder alone and its area come from the
-extracted holder. No figure comes from the model, which is not built yet.
+The figures below come from the CI run of commit 64c2b9d (`bash .ci/run` on a fresh clone,
+with `signoff run` ending SIGNOFF PASS on both signoff/channel.toml and signoff/blh.toml).
+The transistor figures are the same to the last digit as those of the earlier CI runs of
+commits 288788d and 04c7d2d, since no circuit changed. Each row gives the worst figure over
+the five locked corners (tt, ss_cold, ff_hot, ff_hot_rc_slow and ss_cold_rc_fast) and, where
+the row runs at both, 1 and 10 nA of leakage, and the range of all its figures. Every bench
+that holds the holder (pulse, train, leakage, mismatch, loop, startup, noise and power) runs
+its netlist extracted from the layout, with the other blocks schematic. csa_loop,
+shaper_loop and bias_startup hold no holder and are schematic. The offset row of the holder
+alone and its area come from the extracted holder. The last three rows come from the model
+bench, which runs the real-number model and the transistor train side by side at each corner
+and leakage.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
@@ -53,7 +56,9 @@ extracted holder. No figure comes from the model, which is not built yet.
 | ENC at 6 pF and 1 nA, from .noise (e rms) | at most 400 | 354 | tt | |
 | Power, bias included (µW) | at most 400 | 378 | tt | |
 | Holder alone, level about V_BL, mean ± 3σ of 30 samples (mV) | ±30 | 4.5 | ss_cold | −3.5 to 4.5 |
-| Model against transistors, shift (mV) | at most 2 | not built | | |
+| Model against transistors, shift after 256 pulses (mV) | at most 2 | 0.41 | ff_hot_rc_slow, 1 nA | 0.02 to 0.41 |
+| Asymptotic shift, 5,000 pulses, model, stretch (mV) | ±4 | −7.2 | ff_hot_rc_slow, 1 nA | −7.2 to −2.4 |
+| Baseline movement, rate step 20 to 500 kHz, model, stretch (mV) | ±4 | −7.5 | ss_cold, 1 nA | −7.5 to −2.5 |
 
 The holder's drawn area is 11,996 µm² (118.4 by 101.3 µm), and its extraction adds 1,178 fF
 of wiring. The ENC is an estimate from .noise, because ngspice's devices are silent in a
@@ -71,7 +76,9 @@ The plan's budgets that protect these rows are printed by the same benches:
 | Gain at ff_hot_rc_slow (mV/fC) | at least 16.5 | 18.4 | 1 nA |
 
 A and the residue miss their budgets and stand in signoff/pending, which lists every open
-item, the model among them. Every row that applies also holds at the crossings of the ranges
+item. The two stretch rows gate nothing, are met at ff_hot, ss_cold_rc_fast and tt with
+10 nA, and stand there too. doc/datasheet.rst gives every figure at every corner and leakage,
+the model's parameters and the error budget of the baseline. Every row that applies also holds at the crossings of the ranges
 outside CI (doc/crossings.rst), and the train with the shaper slowed to about 500 ns peaking
 (`make train-500ns`) shifts by −10.1 mV at tt and −17.9 mV at ss_cold, which shows how the
 pulse tail sets the shift (doc/design_review.rst, finding 1).
@@ -89,6 +96,15 @@ pulse tail sets the shift (doc/design_review.rst, finding 1).
 The shaper's stage loops close in the channel (feedback1 to v1, feedback2 to out), so that a
 testbench can open them. `channel_core` has the holder's input as its own port for the same
 reason.
+
+The real-number model (model/, SystemVerilog for Icarus, 5 ns step) has one module a block:
+model/csa.sv (charge paths into vg, with the late share), model/shaper.sv (transresistance and
+two second-order sections), model/error_amp.sv (output current over out and ve into the output
+capacitance), model/buffer.sv (MP and MN by their subthreshold laws, Mo by its measured curve)
+and the testbench model/channel_tb.sv. The model bench (measure/model.py, the `model` command
+bench of signoff/channel.toml) takes every parameter from ngspice runs of the blocks in
+benches/model/ at the corner and leakage, with the holder extracted, and prints them with the
+figures. doc/datasheet.rst describes the model and its results.
 
 ## Use
 
@@ -123,8 +139,9 @@ Other targets, run outside CI:
 
 The oppoint bench has no row. It prints the holder's device currents (Idp, Idn, leakage on
 vl and vf) and needs `--schematic`, because signoff renumbers the devices of the extracted
-holder. The whole CI run of commit 288788d took 565 s on eight cores and 69.5 CPU minutes,
-and a second run of the same circuits (commit a760a07) 702 s and 85.5 CPU minutes.
+holder. The whole CI run of commit 64c2b9d took 1,911 s on eight cores and 181 CPU minutes
+(user time). The model bench took 15 to 18 minutes of wall time at each corner.
+Before the model, the CI run of commit 288788d took 565 s and 69.5 CPU minutes.
 
 ## Layout
 
@@ -140,6 +157,23 @@ the extracted holder. A planted slip in the floorplan (tests/faults/pair_finger_
 must fail LVS.
 
 ![Holder layout](doc/blh_layout.png)
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project,
+rebuilds there, and must see fail its row at every corner.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| c2_to_supply | channel | both halves of C2 returned to vdd instead of vss | settling: 19 of 20 runs over 1 ms |
+| idn_ladder_one_device | channel | the 90 pA ladder written as one PMOS where six belong in series, so Idn is about six times larger | loop_margin: 28.1 to 42.4° in all 10 runs |
+| pair_finger_twice | blh | the lower row of the pair's common centroid names M2b twice and M1b never, so one finger is on out and three on vbl | LVS |
+
+The catches are those of the fault check in the CI run of commit 64c2b9d.
+
+The second circuit fault moves a figure of the model: at tt with 1 nA the model bench's buffer
+decks read Idn/C2 as 55.1 mV/ms against 9.11 mV/ms and τ2 as 0.62 ms against 3.39 ms (a run
+of those decks outside CI, extracted holder).
 
 
 ## Repository

@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings train-500ns \
+.PHONY: setup sim test pytest layout layout-picture signoff pending quiet-train crossings crossings-model train-500ns \
 	datasheet datasheet-plots datasheet-table clean
 
 # the measurements' Python packages, where they are missing
@@ -69,6 +69,26 @@ crossings: setup layout
 	$(PYTHON) -m measure.crossings build/crossings \
 	  $(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))_leakage $(firstword $(subst :, ,$(crossing)))_blocks) \
 	  > doc/crossings_table.rst
+
+# the model bench at the five crossings, side by side, and doc/crossings_model_table.rst
+# Each run takes 15 to 25 minutes on one core.
+crossings-model: setup layout
+	mkdir -p build/crossings
+	cat signoff/channel.toml benches/crossings.toml > build/crossings/channel.toml
+	@for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':' ' '); \
+	  echo "== $(SIGNOFF) sim build/crossings/channel.toml model --corner $$2 --at temp=$$3 --at vdd=$$4"; \
+	  $(SIGNOFF) sim build/crossings/channel.toml model --corner $$2 --at temp=$$3 --at vdd=$$4 \
+	    --out build/crossings/$$1_model > build/crossings/$$1_model.log 2>&1 & \
+	done; wait
+	@places=""; for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; \
+	  tail -n 4 build/crossings/$${name}_model.log; \
+	  point=$$(ls build/crossings/$${name}_model/spec/model); \
+	  places="$$places --place $$name=build/crossings/$${name}_model/spec=$$point"; \
+	done; \
+	$(PYTHON) -m measure.model_table --run "model bench at the crossings (make crossings-model)" \
+	  --output doc/crossings_model_table.rst $$places
 
 # the train with the shaper's resistors scaled for about 500 ns peaking, outside CI
 SLOW_FACTOR ?= 1.37

@@ -290,6 +290,15 @@ Holder layout rule checks
    MIM.g (at most 5625 µm² a MIM) and the PCell's 8 pF limit, so C2 is two 58 µm squares in
    the schematic too, because LVS adds the areas of parallel MIMs.
 
+Fault build lost to a race in the kit's PCell library
+   In the CI run of commit 1c72ac0 the fault check built its two circuit faults side by side,
+   and the build of idn_ladder_one_device stopped when loading the kit's PCells, because
+   another build had deleted /tmp/via_stack_code_pre.py under it. The library writes its
+   preprocessed modules under fixed names in the temp folder. The same check had passed in the
+   run of commit 64c2b9d. layout/blh.py now gives each build a temp folder of its own, and two
+   builds at once then finish (three runs of a pair by hand). Five pairs of the old script
+   did not hit the race again, so the fix is shown only by that CI run.
+
 Loop margin lost to wiring on vl
    The first floorplan put 148 fF of wiring on vl against C1's 198 fF, and the tt loop margin
    fell from 64.4° to 55.8°. Rows now end flush against the trunks and Idp's output fingers sit

@@ -1,13 +1,22 @@
 # Baseline holder layout from the kit's PCells, written to build/layout/blh.gds
 
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(KLAYOUT, "python"))
 sys.path.append(os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python"))
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp folder
+# and deletes them, so two builds at once (the fault check builds its copies side by side)
+# race on those files. Each build gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="blh_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401

@@ -132,6 +132,7 @@ Other targets, run outside CI:
 | `make layout` | build/layout/blh.gds from layout/blh.py and the holder's netlists |
 | `make layout-picture` | doc/blh_layout.png from that GDS |
 | `make crossings` | each block's shortest benches at the five crossings, and doc/crossings_table.rst |
+| `make crossings-model` | the model bench at the five crossings, and doc/crossings_model_table.rst |
 | `make train-500ns` | pulse and train at tt, ss_cold and ff_hot with the shaper's resistors 1.37 times longer |
 | `make quiet-train` | the train at ss_cold with no charge, the holder's own drift |
 | `make datasheet` | pulse, train and noise runs into build/datasheet and the datasheet's plots (needs matplotlib, which it installs with pip; `MODEL_RUN=folder` adds the model's two plots from a model bench run) |
@@ -187,4 +188,4 @@ of those decks outside CI, extracted holder).
 | signoff/ | the sign-off configurations of the channel and the holder, their locked limits, and the pending list |
 | layout/ | the holder's layout script |
 | model/ | the real-number SystemVerilog model of the channel (Icarus) |
-| doc/ | the design review (design_review.rst), the notes on design failures (design_failures.rst), the crossing runs (crossings.rst) and the layout picture |
+| doc/ | the datasheet (datasheet.rst, with its generated tables and plots), the design review (design_review.rst), the notes on design failures (design_failures.rst), the crossing runs (crossings.rst) and the layout picture |

@@ -87,7 +87,7 @@ crossings-model: setup layout
 	  point=$$(ls build/crossings/$${name}_model/spec/model); \
 	  places="$$places --place $$name=build/crossings/$${name}_model/spec=$$point"; \
 	done; \
-	$(PYTHON) -m measure.model_table --run "model bench at the crossings (make crossings-model)" \
+	$(PYTHON) -m measure.model_table --run "crossing runs of commit $$(git rev-parse --short HEAD) (make crossings-model)" \
 	  --output doc/crossings_model_table.rst $$places
 
 # the train with the shaper's resistors scaled for about 500 ns peaking, outside CI

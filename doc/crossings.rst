@@ -105,3 +105,17 @@ ff_hot_low with 10 nA, under the plan's 1300, as it does at ff_hot_rc_slow (sign
 The tables that follow are generated from the same runs.
 
 .. include:: crossings_table.rst
+
+The model bench
+---------------
+
+``make crossings-model`` runs the model bench at the same five crossings, five runs side by
+side, as ``signoff sim build/crossings/channel.toml model --corner C --at temp=T --at vdd=V``.
+Each run reruns the 256-pulse train on the transistors at 1 and 10 nA, so it also gives the
+shift row there, which the other crossing runs leave out. In the crossing runs of commit
+2853923 the transistors' shift is −2.3 to −7.0 mV, worst at ss_hot_low with 1 nA, inside the
+8 mV of the shift row. The model agrees within 0.26 mV (ss_hot_low, 10 nA), against 2 mV. The
+stretch rows are met at ff_hot_low, ff_cold_high and tt_rc_fast and missed at ss_hot_low and
+tt_rc_slow, by up to −7.2 mV. The tables below are generated from those runs.
+
+.. include:: crossings_model_table.rst

@@ -174,7 +174,9 @@ The tables below come from the model bench of the CI run of commit 64c2b9d, at t
 corners and both leakages. The model's shift after 256 pulses agrees with the transistors'
 within 0.41 mV (ff_hot_rc_slow, 1 nA), against the 2 mV of the agreement row. It is 0.31 mV
 there with 10 nA and at most 0.25 mV at the other corners. The model reads the shift slightly
-more negative at every corner but ss_cold_rc_fast with 1 nA.
+more negative at every corner but ss_cold_rc_fast with 1 nA. At the five crossings of the ranges,
+outside CI, it agrees within 0.26 mV, and the transistors' shift there is −2.3 to −7.0 mV
+(crossing runs of commit 2853923, doc/crossings.rst).
 
 The third table shows how the shift follows the pulse's tail. On the transistors the shift
 plus the tail that the next pulse meets (tail_mv of the pulse bench) is −1.8 to −5.1 mV, and

@@ -78,8 +78,10 @@ The plan's budgets that protect these rows are printed by the same benches:
 A and the residue miss their budgets and stand in signoff/pending, which lists every open
 item. The two stretch rows gate nothing, are met at ff_hot, ss_cold_rc_fast and tt with
 10 nA, and stand there too. doc/datasheet.rst gives every figure at every corner and leakage,
-the model's parameters and the error budget of the baseline. Every row that applies also holds at the crossings of the ranges
-outside CI (doc/crossings.rst), and the train with the shaper slowed to about 500 ns peaking
+the model's parameters and the error budget of the baseline. Every row that applies also
+holds at the crossings of the ranges outside CI (doc/crossings.rst). There the model bench
+(`make crossings-model`, crossing runs of commit 2853923) gives a transistor shift of −2.3 to
+−7.0 mV and a model within 0.26 mV of it. The train with the shaper slowed to about 500 ns peaking
 (`make train-500ns`) shifts by −10.1 mV at tt and −17.9 mV at ss_cold, which shows how the
 pulse tail sets the shift (doc/design_review.rst, finding 1).
 

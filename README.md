@@ -143,7 +143,10 @@ Other targets, run outside CI:
 The oppoint bench has no row. It prints the holder's device currents (Idp, Idn, leakage on
 vl and vf) and needs `--schematic`, because signoff renumbers the devices of the extracted
 holder. The whole CI run of commit 64c2b9d took 1,911 s on eight cores and 181 CPU minutes
-(user time). The model bench took 15 to 18 minutes of wall time at each corner.
+(user time). The model bench took 15 to 18 minutes of wall time at each corner. A
+later CI run of commit 9dc3500, after the layout script took a temp folder of its own, ended
+SIGNOFF PASS on both configurations with the same values in 2,253 s and 171 CPU minutes,
+while the five crossing runs of the model shared the cores for most of it.
 Before the model, the CI run of commit 288788d took 565 s and 69.5 CPU minutes.
 
 ## Layout

@@ -3,7 +3,9 @@
 
 Vdd vdd 0 dc {vdd}
 Xbias vdd 0 ib_csa_load ib_shp_load ib_amp ib_buf vgref bias
-.include bias_loads.inc
+* stand-in loads for the bias outputs whose block is not in the run
+XMload_csa ib_csa_load ib_csa_load vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMload_shp ib_shp_load ib_shp_load vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 Xblh sense vbl fb vdd 0 ib_amp ib_buf blh
 Vbl vbl_source 0 dc {vbl}

@@ -310,6 +310,14 @@ def single_pulse(time, out):
             "tail_mv": (float(np.interp(at, time, out)) - baseline) * 1e3}
 
 
+def check_row_timing(timing):
+    """The transistor train must be the row's, because the model runs the row's train."""
+    row = train_measure.Timing(FIRST, PERIOD, train_measure.ROW_PULSES)
+    if timing.pulses != row.pulses or abs(timing.first - row.first) > 1e-12 or abs(timing.period - row.period) > 1e-12:
+        raise MeasureError(f"the train deck runs {timing}, not the row's {row}, which the model repeats")
+    return timing
+
+
 def leakage_figures(folder, header, netlist, ileak, binary, grid):
     os.makedirs(folder, exist_ok=True)
     params = block_parameters(folder, header, netlist, ileak, grid)
@@ -318,7 +326,8 @@ def leakage_figures(folder, header, netlist, ileak, binary, grid):
 
     # transistors: the train bench's deck
     log = run_spice(folder, "train", train_deck(header, netlist, ileak))
-    timing = train_measure.deck_timing(log)
+    timing = check_row_timing(train_measure.deck_timing(log))
+    row = train_measure.Timing(FIRST, PERIOD, train_measure.ROW_PULSES)
     time, (out, marker) = read_table(os.path.join(folder, "train.txt"), 2)
     train_measure.check_marker(time, marker, timing)
     transistor = train_measure.measure(time, out, timing)
@@ -337,7 +346,6 @@ def leakage_figures(folder, header, netlist, ileak, binary, grid):
     figures.update({f"model_{name}": value for name, value in pulse.items()})
     figures["model_late_tail_mv"] = pulse["tail_mv"] - single_pulse(time, out)["tail_mv"]
 
-    row = train_measure.Timing(FIRST, PERIOD, train_measure.ROW_PULSES)
     stop = FIRST + row.pulses * PERIOD + 2e-6
     time, out = run_model(binary, arguments, corner_folder, f"model_train_{ileak}", FIRST, PERIOD, row.pulses, stop)
     model = train_measure.measure(time, out, row)

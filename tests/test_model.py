@@ -135,3 +135,11 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     result, _ = run_buffer_case(tmp_path, *[argument for argument in BUFFER if not argument.startswith("+mn_slew")])
     assert result.returncode != 0
     assert "mn_slew" in result.stdout + result.stderr
+
+
+def test_transistor_train_must_be_the_rows():
+    from measure.train import Timing
+    assert model.check_row_timing(Timing(1e-4, 2e-6, 256)) == Timing(1e-4, 2e-6, 256)
+    for timing in (Timing(1e-4, 2e-6, 128), Timing(1e-4, 4e-6, 256), Timing(2e-4, 2e-6, 256)):
+        with pytest.raises(MeasureError, match="row's"):
+            model.check_row_timing(timing)

@@ -167,8 +167,8 @@ four (doc/design_failures.rst). Gd and the output limits follow from the same su
 followers keep their subthreshold laws, which the model steps in closed form, so MP charges
 C1 at no more than Idp/C1 and pulls it down exponentially harder as ve falls. The fitted slew
 rate is 5.9 mV/µs at tt, not the 8 mV/µs of Idp on the drawn C1, because vl also carries
-about 70 fF of wiring and MP's own capacitance (the oppoint bench gives Idp = 1.59 nA at tt
-on the schematic).
+about 70 fF of wiring and MP's own capacitance (the oppoint bench with --schematic gives
+Idp = 1.59 nA at tt on the circuits of commit 04c7d2d).
 
 The tables below come from the model bench of the CI run of commit 64c2b9d, at the five
 corners and both leakages. The model's shift after 256 pulses agrees with the transistors'

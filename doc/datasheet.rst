@@ -52,6 +52,7 @@ The testbenches run under these conditions, and every figure below is measured w
    V_BL                       0.30 V from a 1 kΩ source
    Load on out                1 pF
    Charge                     10 fC, as a 10 ns pulse with 5 ns edges
+   Supply ramp at power-up    10 µs (settling row)
    =========================  ====================================
 
 The five sign-off corners are tt (27 C, 1.2 V), ss_cold (slow devices and passives, 0 C,
@@ -94,6 +95,12 @@ runs. "schematic" marks the benches that contain no holder (the CSA and shaper s
 the bias start-up). The holder alone, in its own configuration, is fully extracted. "model"
 marks the rows of the model bench, whose transistor train also runs the extracted holder.
 The two stretch rows gate nothing and are unmet (see Model below).
+
+The settling row holds for a supply ramp of 10 µs, and slower ramps can miss it. With a 1 ms
+ramp the baseline is still outside its 2 mV band 1 ms after the ramp at every corner, because
+C2 is charged above its final level while vdd rises and discharges only at Idn/C2 (a copy of
+the startup testbench with a 1 ms ramp, run on commit d2d4ebc with the holder extracted at the
+five corners, both supply ends and 1 and 10 nA: up to 39.8 mV low 1.5 ms after the ramp).
 
 .. include:: datasheet_table.rst
 

@@ -243,3 +243,9 @@ as ``BENCH@CORNER`` is ``signoff sim signoff/channel.toml BENCH --corner CORNER`
        256-pulse train as Icarus to the last digit (3.82 s in Icarus against 0.10 s, a run
        outside CI on the tt parameters of a model bench run of commit 4aa1980). The whole CI
        run of this change is timed in signoff/pending (ci-cpu-time) and the README.
+   * - 19
+     - The settling row names no supply ramp.
+     - A 1 ms ramp misses it at every corner.
+     - documents
+     - The datasheet and README name the 10 µs ramp.
+     - Copy of startup with a 1 ms ramp, commit d2d4ebc, extracted holder.

@@ -66,7 +66,7 @@ and leakage.
 | Baseline about V_BL, mean ± 3σ of 30 samples (mV) | ±30 | 3.9 | ss_cold | −3.7 to 3.9 |
 | Least distance of out, ve, vl, vf from a rail, 30 samples (mV) | at least 50 | 298 | ss_cold | 298 to 303 |
 | Phase margin of the baseline loop (deg) | at least 55 | 60.9 | ff_hot_rc_slow, 10 nA | 60.9 to 80.7 |
-| Baseline settling after power-up, 1.08 and 1.32 V (ms) | at most 1 | 0.31 | ss_cold, 1 nA, 1.08 V | 0.11 to 0.31 |
+| Baseline settling after a 10 µs supply ramp, 1.08 and 1.32 V (ms) | at most 1 | 0.31 | ss_cold, 1 nA, 1.08 V | 0.11 to 0.31 |
 | Phase margin of the CSA with 6 pF, 1 and 10 nA (deg) | at least 60 | 115.8 | ff_hot, 10 nA | 115.8 to 121.8 |
 | Least phase margin of the shaper stages (deg) | at least 60 | 62.4 | ff_hot_rc_slow | 62.4 to 101.7 |
 | Bias start-up after the supply ramp, 1.08 and 1.32 V (µs) | at most 50 | 39.2 | ss_cold, 1.08 V | 14.4 to 39.2 |
